@@ -1,0 +1,30 @@
+# OSSRAC: set-up, the main job and the tests.
+#   make convert   full-rate conversion at tt on transistors: prints SNDR, writes docs/spectrum_full.png
+#   make test      the measurement tests, then `signoff run` on every configuration in signoff/
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: setup convert test pytest signoff clean
+
+-include mk/logic.mk
+
+setup:
+	bash scripts/setup.sh
+
+convert: setup cosim
+	$(SIGNOFF) sim signoff/ossrac.toml convert_full --corner tt
+	$(PYTHON) benches/convert_post.py build/signoff/ossrac.sim.convert_full/spec/convert_full/tt/convert.dat \
+	  --bin 61 --count 128 --period 100e-9 --png docs/spectrum_full.png
+
+pytest: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup cosim
+	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c; done
+
+test: pytest signoff
+
+clean:
+	rm -rf build

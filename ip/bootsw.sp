@@ -1,0 +1,29 @@
+* bootsw: bootstrapped NMOS switch (constant gate overdrive) for the input sampling and every
+* switch near 0.6 V (review R3: at 1.14 V and -20 C a transmission gate barely conducts there).
+* a: the driving side, whose voltage the gate tracks; b: the switched load. en/enb from a drv.
+* Off (en low): cb is grounded and ct charged to vdda, so the boost cap holds vdda; g is grounded.
+* On (en high): gp is pulled to cb, mon joins ct to g, g lifts mb, which joins cb to a,
+* so g = va + vdda (less charge sharing with g's own capacitance). No oxide sees more than vdda
+* across gate and channel; mon, mcp and mgu sit in the floating well ct.
+* w: switch width. Cb = 74 fF (one MIM unit, 7.0 x 7.0 um), about 4x the gate node's own
+* capacitance for w = 4 um, so the overdrive is about 0.8 vdda (0.96 V at tt, ngspice, schematic).
+.subckt bootsw a b en enb vdda vssa w=4u
+* the switch: Lmin for the least charge injection per conductance
+xmsw a g b vssa sg13_lv_nmos w={w} l=0.13u as={w*0.29u} ad={w*0.29u} ps={2*(w+0.29u)} pd={2*(w+0.29u)}
+* boost capacitor, MIM: the top plate (first terminal) is ct
+xcb ct cb cap_cmim w=7.0e-6 l=7.0e-6
+* off: cb to ground (needs only to discharge 74 fF within a tick)
+xm1 cb enb vssa vssa sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+* off: ct to vdda, PMOS gated by g (low when off, ct when on), body on ct
+xmcp ct g vdda ct sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+* on: ct to g through a PMOS whose gate gp follows cb, so |Vgs| = vdda at most
+xmon g gp ct ct sg13_lv_pmos w=1.5u l=0.13u as=0.435p ad=0.435p ps=3.58u pd=3.58u
+* gp up to ct while off (gated by g), down to cb while on (gated by en)
+xmgu gp g ct ct sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+xmgd gp en cb vssa sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+* on: cb to the input a, gated by g (bootstrapped itself)
+xmb cb g a vssa sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+* off: g to ground through a cascode held at vdda, so no drain sees more than vdda
+xmo1 g vdda gx vssa sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xmo2 gx enb vssa vssa sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+.ends bootsw

@@ -1,0 +1,34 @@
+* bootsw2: two bootstrapped NMOS switches from one driving node a, on one bootstrap (as bootsw),
+* for pairs of switches that share their source: a stage's Cs and Cf sampling switches on one
+* side, and the p and n switches to one level (vcm, vcmi). Saves a bootstrap, 8 devices.
+* Otherwise as bootsw: bootstrapped NMOS switch (constant gate overdrive) for the input sampling and every
+* switch near 0.6 V (review R3: at 1.14 V and -20 C a transmission gate barely conducts there).
+* a: the driving side, whose voltage the gate tracks; b: the switched load. en/enb from a drv.
+* Off (en low): cb is grounded and ct charged to vdda, so the boost cap holds vdda; g is grounded.
+* On (en high): gp is pulled to cb, mon joins ct to g, g lifts mb, which joins cb to a,
+* so g = va + vdda (less charge sharing with g's own capacitance). No oxide sees more than vdda
+* across gate and channel; mon, mcp and mgu sit in the floating well ct.
+* w: width of each switch. Cb = 2 MIM units (148 fF), so that the overdrive stays near 0.8 vdda
+* with two switch gates on g.
+.subckt bootsw2 a b1 b2 en enb vdda vssa w=4u
+* the switch: Lmin for the least charge injection per conductance
+xmsw1 a g b1 vssa sg13_lv_nmos w={w} l=0.13u as={w*0.29u} ad={w*0.29u} ps={2*(w+0.29u)} pd={2*(w+0.29u)}
+xmsw2 a g b2 vssa sg13_lv_nmos w={w} l=0.13u as={w*0.29u} ad={w*0.29u} ps={2*(w+0.29u)} pd={2*(w+0.29u)}
+* boost capacitor, MIM: the top plate (first terminal) is ct
+xcb1 ct cb cap_cmim w=7.0e-6 l=7.0e-6
+xcb2 ct cb cap_cmim w=7.0e-6 l=7.0e-6
+* off: cb to ground (needs only to discharge 148 fF within a tick)
+xm1 cb enb vssa vssa sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+* off: ct to vdda, PMOS gated by g (low when off, ct when on), body on ct
+xmcp ct g vdda ct sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+* on: ct to g through a PMOS whose gate gp follows cb, so |Vgs| = vdda at most
+xmon g gp ct ct sg13_lv_pmos w=1.5u l=0.13u as=0.435p ad=0.435p ps=3.58u pd=3.58u
+* gp up to ct while off (gated by g), down to cb while on (gated by en)
+xmgu gp g ct ct sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+xmgd gp en cb vssa sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+* on: cb to the input a, gated by g (bootstrapped itself)
+xmb cb g a vssa sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+* off: g to ground through a cascode held at vdda, so no drain sees more than vdda
+xmo1 g vdda gx vssa sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xmo2 gx enb vssa vssa sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+.ends bootsw2

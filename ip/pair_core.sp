@@ -1,0 +1,148 @@
+* pair_core: one odd/even pair of 1.5-bit MDAC stages with capacitor reuse (the drawn block).
+* Two ota_tel, two cmfb_sc, the switches and the capacitor arrays. The technique follows
+* "Design Approaches for Low-Power Reconfigurable Analog-to-Digital Converters" (2004),
+* section 4.3 (capacitor reuse): at half rate the pair runs as a two-step cyclic converter on
+* the odd OTA, reusing the even stage's capacitors through a third phase, while the even OTA
+* is powered down.
+*
+* Each stage, each side: Cs = Cf = 4 units of cap_cmim 7.0 x 7.0 um (about 74 fF a unit), each
+* unit its own instance (units drawn with m would share one mismatch draw). Top plates (PLUS)
+* face the summing node, bottom plates (MINUS) the switched side (bottom-plate sampling).
+* Vout = 2 Vin - D VR. The p-side caps' top plates sit on the OTA's inn input and their Cf
+* returns to outp, so the loop is negative.
+*
+* Nodes: tpo*/tno* odd top plates p/n; sgo* OTA_o inputs (summing node); eop/eon OTA_o
+* outputs (the even stage's input); tpe/tne even top plates = OTA_e inputs; outp/outn the
+* pair output = OTA_e outputs. Reuse switches (architecture, "The pair, both modes"):
+*   x_o  odd top plates <-> OTA_o inputs      (closed at full rate, open in phase 3)   [R8]
+*   x_e  even summing node <-> OTA_o inputs   (phase 3 only)
+*   f_e  Cf_e bottom plates <-> OTA_o outputs (phase 3 only: loop closed at OTA_o)     [R2]
+*   br   OTA_o outputs <-> pair output        (half rate: carries amp2 to the next pair)
+* af_e joins Cf_e's bottom plates to the pair output at full rate only.
+* Every switch near 0.6 V is bootstrapped (bootsw, or bootsw2 where two switches share their
+* driving node) [R3]; the DAC's vrefp switches are PMOS and its vrefn switches NMOS.
+*
+* Wire loads (estimates, schematic): summing nodes 8 fF (short, shielded over the arrays),
+* bottom-plate nodes 6 fF, OTA outputs 15 fF (they run to the next stage), plus 0.5 fF per
+* unit of bottom plate to substrate (Metal5 over field, 49 um2).
+.subckt pair_core inp inn eop eon outp outn
++ s_o s_ob sa_o sa_ob a_o a_ob rst_o rst_ob cm_o cm_ob
++ s_e s_eb sa_e sa_eb af_e af_eb rst_e rst_eb cm_e cm_eb rf_e rf_eb
++ x_o x_ob x_e x_eb f_e f_eb br brb pdb_e
++ sho shbo slo slbo szo szbo she shbe sle slbe sze szbe
++ vrefp vrefn vcm ib_o ib_e vdda vssa
+
+* ---------------- OTAs and their CMFB
+* OTA_o: always on. Its vcmi (replica of its input device) sets every top plate in sampling,
+* odd and even, because in phase 3 the even caps work on OTA_o's inputs.
+xota_o sgop sgon eop eon cmco vbcmo vcmi ib_o vdda vdda vssa ota_tel
+xcmfb_o eop eon cmco vcm vbcmo rst_o rst_ob cm_o cm_ob vdda vssa cmfb_sc
+* OTA_e: off at half rate (pdb_e low); its own vcmi replica is not used (vcmi_e stays local).
+xota_e tpe tne outp outn cmce vbcme vcmi_e ib_e pdb_e vdda vssa ota_tel
+xcmfb_e outp outn cmce vcm vbcme rf_e rf_eb cm_e cm_eb vdda vssa cmfb_sc
+
+* ---------------- odd stage (samples the pair input, amplifies on OTA_o)
+* Cs_o p side: 4 units
+xcsop1 tpo bsop cap_cmim w=7.0e-6 l=7.0e-6
+xcsop2 tpo bsop cap_cmim w=7.0e-6 l=7.0e-6
+xcsop3 tpo bsop cap_cmim w=7.0e-6 l=7.0e-6
+xcsop4 tpo bsop cap_cmim w=7.0e-6 l=7.0e-6
+* Cf_o p side
+xcfop1 tpo bfop cap_cmim w=7.0e-6 l=7.0e-6
+xcfop2 tpo bfop cap_cmim w=7.0e-6 l=7.0e-6
+xcfop3 tpo bfop cap_cmim w=7.0e-6 l=7.0e-6
+xcfop4 tpo bfop cap_cmim w=7.0e-6 l=7.0e-6
+* Cs_o n side
+xcson1 tno bson cap_cmim w=7.0e-6 l=7.0e-6
+xcson2 tno bson cap_cmim w=7.0e-6 l=7.0e-6
+xcson3 tno bson cap_cmim w=7.0e-6 l=7.0e-6
+xcson4 tno bson cap_cmim w=7.0e-6 l=7.0e-6
+* Cf_o n side
+xcfon1 tno bfon cap_cmim w=7.0e-6 l=7.0e-6
+xcfon2 tno bfon cap_cmim w=7.0e-6 l=7.0e-6
+xcfon3 tno bfon cap_cmim w=7.0e-6 l=7.0e-6
+xcfon4 tno bfon cap_cmim w=7.0e-6 l=7.0e-6
+* sampling: both bottom plates of a side to the input, one bootstrap a side.
+* w = 4 um: about 180 ohm at tt, small beside the 1 kOhm source; tau about 0.7 ns with 0.6 pF.
+xso_p inp bsop bfop s_o s_ob vdda vssa bootsw2 w=4u
+xso_n inn bson bfon s_o s_ob vdda vssa bootsw2 w=4u
+* advanced top-plate sampling to vcmi, p and n on one bootstrap; w = 2 um: top plates see only
+* the charge of their own caps, the switch's injection is common mode.
+xsao vcmi tpo tno sa_o sa_ob vdda vssa bootsw2 w=2u
+* amplify: Cf_o bottom plates to the OTA_o outputs (in the loop: w = 4 um keeps its pole far)
+xaop eop bfop a_o a_ob vdda vssa bootsw w=4u
+xaon eon bfon a_o a_ob vdda vssa bootsw w=4u
+* DAC: Cs_o bottom plates. p side: vrefp (D=+1) PMOS, vrefn (D=-1) NMOS; n side opposite;
+* vcm (D=0) both sides on one bootstrap. 2 um PMOS / 1 um NMOS: R_on under 1 kOhm, tau < 0.3 ns.
+xdpo_h bsop shbo vrefp vdda sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xdpo_l bsop slo vrefn vssa sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xdno_h bson slbo vrefp vdda sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xdno_l bson sho vrefn vssa sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xdo_z vcm bsop bson szo szbo vdda vssa bootsw2 w=2u
+* x_o: odd top plates to OTA_o inputs (p-side caps to inn = sgon)
+xxop tpo sgon x_o x_ob vdda vssa bootsw w=4u
+xxon tno sgop x_o x_ob vdda vssa bootsw w=4u
+* OTA_o reset: outputs shorted while its feedback is open [R1]
+xrsto eop eon rst_o rst_ob vdda vssa bootsw w=2u
+
+* ---------------- even stage (samples OTA_o's output, amplifies on OTA_e or, in phase 3, OTA_o)
+xcsep1 tpe bsep cap_cmim w=7.0e-6 l=7.0e-6
+xcsep2 tpe bsep cap_cmim w=7.0e-6 l=7.0e-6
+xcsep3 tpe bsep cap_cmim w=7.0e-6 l=7.0e-6
+xcsep4 tpe bsep cap_cmim w=7.0e-6 l=7.0e-6
+xcfep1 tpe bfep cap_cmim w=7.0e-6 l=7.0e-6
+xcfep2 tpe bfep cap_cmim w=7.0e-6 l=7.0e-6
+xcfep3 tpe bfep cap_cmim w=7.0e-6 l=7.0e-6
+xcfep4 tpe bfep cap_cmim w=7.0e-6 l=7.0e-6
+xcsen1 tne bsen cap_cmim w=7.0e-6 l=7.0e-6
+xcsen2 tne bsen cap_cmim w=7.0e-6 l=7.0e-6
+xcsen3 tne bsen cap_cmim w=7.0e-6 l=7.0e-6
+xcsen4 tne bsen cap_cmim w=7.0e-6 l=7.0e-6
+xcfen1 tne bfen cap_cmim w=7.0e-6 l=7.0e-6
+xcfen2 tne bfen cap_cmim w=7.0e-6 l=7.0e-6
+xcfen3 tne bfen cap_cmim w=7.0e-6 l=7.0e-6
+xcfen4 tne bfen cap_cmim w=7.0e-6 l=7.0e-6
+* sampling OTA_o's output
+xse_p eop bsep bfep s_e s_eb vdda vssa bootsw2 w=4u
+xse_n eon bsen bfen s_e s_eb vdda vssa bootsw2 w=4u
+xsae vcmi tpe tne sa_e sa_eb vdda vssa bootsw2 w=2u
+* full-rate feedback: Cf_e bottom plates to the pair output (OTA_e)
+xafp outp bfep af_e af_eb vdda vssa bootsw w=4u
+xafn outn bfen af_e af_eb vdda vssa bootsw w=4u
+* DAC of Cs_e
+xdpe_h bsep shbe vrefp vdda sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xdpe_l bsep sle vrefn vssa sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xdne_h bsen slbe vrefp vdda sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xdne_l bsen she vrefn vssa sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xde_z vcm bsep bsen sze szbe vdda vssa bootsw2 w=2u
+* OTA_e reset (full rate)
+xrste outp outn rst_e rst_eb vdda vssa bootsw w=2u
+* phase 3 (half rate): even summing node to OTA_o inputs, Cf_e to OTA_o outputs, OTA_o to the
+* pair output. w = 4 um: R_on C of x_e about 0.1 ns at tt (review R2 asks <= 0.3 ns at slow_cold)
+xxep sgon tpe x_e x_eb vdda vssa bootsw w=4u
+xxen sgop tne x_e x_eb vdda vssa bootsw w=4u
+xfep eop bfep f_e f_eb vdda vssa bootsw w=4u
+xfen eon bfen f_e f_eb vdda vssa bootsw w=4u
+xbrp eop outp br brb vdda vssa bootsw w=4u
+xbrn eon outn br brb vdda vssa bootsw w=4u
+
+* ---------------- estimated wire loads
+cw_sgop sgop vssa 8f
+cw_sgon sgon vssa 8f
+cw_tpo tpo vssa 4f
+cw_tno tno vssa 4f
+cw_tpe tpe vssa 8f
+cw_tne tne vssa 8f
+cw_bsop bsop vssa 8f
+cw_bfop bfop vssa 8f
+cw_bson bson vssa 8f
+cw_bfon bfon vssa 8f
+cw_bsep bsep vssa 8f
+cw_bfep bfep vssa 8f
+cw_bsen bsen vssa 8f
+cw_bfen bfen vssa 8f
+cw_eop eop vssa 15f
+cw_eon eon vssa 15f
+cw_outp outp vssa 15f
+cw_outn outn vssa 15f
+.ends pair_core

@@ -1,0 +1,1 @@
+"""OSSRAC measurements: readers that turn a simulated waveform into a figure."""
