@@ -17,8 +17,9 @@ decide: 1.5-bit sub-ADC decision time and code/DAC agreement [R7]
 *   9  -0.30 V             -1
 * The selects drive 40 fF each (switch gates); d_hi/d_lo drive 5 fF (logic bridge, wire).
 * Figures (schematic):
-*   t_decide_ns        worst time from the strobe's rise (at the sub-ADC's pin, vddd/2) to the
-*                      deciding comparator's q or qb crossing vdd/2, over conversions 0 to 9
+*   t_decide_ns        worst time from the strobe's rise (at the sub-ADC's pin, vddd/2) until the
+*                      deciding comparator's StrongARM outputs om/op are vdd/2 apart (its set
+*                      PMOS then on; the output latch adds about 0.05 ns), over conversions 0 to 9
 *   code_dac_mismatch  1 if in any amp phase the latched d_hi/d_lo differ from the select that
 *                      was on (sh, sl, sz, sampled early and late in the phase and checked for
 *                      glitches), or if d_hi/d_lo change within the phase; else 0
@@ -65,12 +66,12 @@ csz sz 0 40f
 cszb szb 0 40f
 cdh d_hi 0 5f
 cdl d_lo 0 5f
-* power-on: comparator latches read q = qb = 0, flip-flops read D = 0
-.ic v(xdut.xh.xq)=1.2 v(xdut.xh.xb)=1.2 v(xdut.xl.xq)=1.2 v(xdut.xl.xb)=1.2
-+ v(xdut.sh1)=1.2 v(xdut.sl1)=1.2 v(xdut.mh1)=0 v(xdut.ml1)=0
+* power-on: comparators read hi = 0 and lo = 0 (D = 0); the latches follow while amp is low
+.ic v(xdut.hi)=0 v(xdut.hib)=1.2 v(xdut.lob)=1.2 v(xdut.lo)=0
 .option method=gear reltol=1e-4
 .save v(strobe) v(amp) v(d_hi) v(d_lo) v(sh) v(shb) v(sl) v(slb) v(sz) v(szb) v(vdda) v(vddd)
 + v(xdut.hi) v(xdut.hib) v(xdut.lo) v(xdut.lob) i(vda) i(vdd)
++ v(xdut.xh.om) v(xdut.xh.op) v(xdut.xl.om) v(xdut.xl.op)
 .tran 0.1n 1000n
 .control
 run
@@ -79,8 +80,8 @@ meas tran vsd find v(vddd) at=1n
 let vha = vsa/2
 let vhd = vsd/2
 * deciding comparator a conversion: xh for 0..3 and 8, 9; xl for 4..7
-let dech = v(xdut.hi) + v(xdut.hib)
-let decl = v(xdut.lo) + v(xdut.lob)
+let dech = abs(v(xdut.xh.om) - v(xdut.xh.op))
+let decl = abs(v(xdut.xl.om) - v(xdut.xl.op))
 let tworst = 0
 let k = 0
 while k lt 10

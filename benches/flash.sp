@@ -34,9 +34,9 @@ xdut inp inn t0 t1 t2 t3 t4 strobe f0 f1 f2 vdda 0 flash2
 cf0 f0 0 5f
 cf1 f1 0 5f
 cf2 f2 0 5f
-* power-on: every comparator latch reads q = qb = 0
-.ic v(xdut.x0.xq)=1.2 v(xdut.x0.xb)=1.2 v(xdut.x1.xq)=1.2 v(xdut.x1.xb)=1.2
-+ v(xdut.x2.xq)=1.2 v(xdut.x2.xb)=1.2
+* power-on: every comparator latch reads q = 0, qb = 1
+.ic v(f0)=0 v(xdut.f0b)=1.2 v(f1)=0 v(xdut.f1b)=1.2
++ v(f2)=0 v(xdut.f2b)=1.2
 .option method=gear reltol=1e-4
 .save v(strobe) v(f0) v(f1) v(f2) v(vdda) i(vda)
 .tran 0.1n 600n

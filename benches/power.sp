@@ -8,7 +8,7 @@ power: supply power of the whole converter at 10 MS/s and at 5 MS/s, one run
 * clock's sources are the bench's and are not counted.
 .param tclk=6.25n
 .include benches/adc_harness.inc
-.option method=gear reltol=1e-4
+.option method=trap reltol=1e-3
 vinp vinp_src 0 sin(0.6 0.15 4.765625Meg 0 0 0)
 vinn vinn_src 0 sin(0.6 -0.15 4.765625Meg 0 0 0)
 vmode mode 0 pwl(0 0 2.3u 0 2.3002u {vddd})
@@ -18,7 +18,7 @@ vc2 c2 0 pulse(0 {vddd} 2.30625u 200p 200p 6.05n 12.5n)
 bclk clks 0 v = time < 2.3u ? v(c1) : v(c2)
 .save v(valid) v(vdda) v(vddd) i(vdda) i(vddd)
 .control
-tran 0.5n 5.15u
+tran 0.2n 5.15u 0 2n uic
 let pw = -(i(vdda)*v(vdda) + i(vddd)*v(vddd))*1000
 meas tran pf avg pw from=1.4u to=2.2u
 meas tran ph avg pw from=3.5u to=5.1u

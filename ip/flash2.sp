@@ -1,16 +1,21 @@
-* flash2: 2-bit back-end flash on the last stage's residue
+* flash2: 2-bit back-end flash on the last stage's residue (three StrongARMs and a kick dummy, 56 devices)
 *
 * Three differential-difference StrongARMs strobed together by `strobe`:
 *   x0: -VR/2 (refp = t0 0.52, refn = t4 0.68: threshold -160 mV) -> f0 = above -VR/2
 *   x1:  0    (refp = refn = t2 0.60)                              -> f1 = above 0
 *   x2: +VR/2 (refp = t4, refn = t0: threshold +160 mV)            -> f2 = above +VR/2
 * f2 f1 f0 is a thermometer code, held from the strobe's rise (plus the decision time) until the
-* next rise: each StrongARM's output latch holds while the strobe is low (see strongarm.sp).
-* An undecided comparator reads 0 (its latch stores q = qb = 0): within 1 mV of a threshold.
+* next rise: each StrongARM's set latch holds while the strobe is low (see strongarm.sp).
+* A comparator that has not decided yet still shows its previous bit: only within microvolts of
+* a threshold, where either bit is one LSB of the flash's own rounding.
 * Offset: no redundancy behind the flash, budget 16 mV at 3 sigma with CM shifts included, so
 * the input pairs are 8u x 0.5u (4 um2: sigma(dVT) 1.95 mV a device, about 3.9 mV at the input
 * from the four devices; the latch adds a little). Input capacitance about 25 fF a terminal and
 * comparator: the last OTA sees about 75 fF a side from the flash.
+* Kickback: at the strobe every input gate is kicked down; the residue nodes carry three gates
+* each, the taps t0, t2, t4 two, so the residue's CM dipped more and the +-VR/2 thresholds moved
+* outwards by more than 5 mV. A dummy front end (tail, one 8u x 0.5u gate on each of t0, t2, t4,
+* reset PMOS on the shared drain) gives each tap its third gate (docs/failures/ddcomp-cm-kickback.md).
 * The ladder CM (0.60 V) must equal the residue CM: a CM difference moves the +-VR/2 thresholds by
 * 1.3 to 2 times that difference (the references and the signal see unequal overdrives).
 .subckt flash2 inp inn t0 t1 t2 t3 t4 strobe f0 f1 f2 vdda vssa
@@ -21,4 +26,11 @@ x2 inp inn t4 t0 strobe f2 f2b vdda vssa strongarm win=8u lin=0.5u
 cw0 f0 vssa 3f
 cw1 f1 vssa 3f
 cw2 f2 vssa 3f
+* ---- kick balance: each residue node carries three input gates, each tap two; a dummy front end
+* (tail, one input device a tap, reset PMOS) gives t0, t2, t4 a third gate kicked like the others
+xdt dtail strobe vssa vssa sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xdi0 dd t0 dtail vssa sg13_lv_nmos w=8u l=0.5u as=2.32p ad=2.32p ps=16.58u pd=16.58u
+xdi2 dd t2 dtail vssa sg13_lv_nmos w=8u l=0.5u as=2.32p ad=2.32p ps=16.58u pd=16.58u
+xdi4 dd t4 dtail vssa sg13_lv_nmos w=8u l=0.5u as=2.32p ad=2.32p ps=16.58u pd=16.58u
+xdr dd strobe vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
 .ends flash2

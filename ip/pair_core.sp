@@ -19,8 +19,10 @@
 *   f_e  Cf_e bottom plates <-> OTA_o outputs (phase 3 only: loop closed at OTA_o)     [R2]
 *   br   OTA_o outputs <-> pair output        (half rate: carries amp2 to the next pair)
 * af_e joins Cf_e's bottom plates to the pair output at full rate only.
-* Every switch near 0.6 V is bootstrapped (bootsw, or bootsw2 where two switches share their
-* driving node) [R3]; the DAC's vrefp switches are PMOS and its vrefn switches NMOS.
+* Every switch near 0.6 V that opens and closes each conversion is bootstrapped (bootsw, or
+* bootsw2 where two switches share their driving node) [R3]; switches at the summing-node level
+* vcmi (about 0.375 V, near the low rail) are plain NMOS; br, held closed for the whole half-rate
+* mode, is a wide transmission gate; the DAC's vrefp switches are PMOS, its vrefn switches NMOS.
 *
 * Wire loads (estimates, schematic): summing nodes 8 fF (short, shielded over the arrays),
 * bottom-plate nodes 6 fF, OTA outputs 15 fF (they run to the next stage), plus 0.5 fF per
@@ -37,6 +39,10 @@
 * odd and even, because in phase 3 the even caps work on OTA_o's inputs.
 xota_o sgop sgon eop eon cmco vbcmo vcmi ib_o vdda vdda vssa ota_tel
 xcmfb_o eop eon cmco vcm vbcmo rst_o rst_ob cm_o cm_ob vdda vssa cmfb_sc
+* vcmi decoupling: the replica gives vcmi from 10 uA, while every top-plate sampling draws the
+* charge of the summing node's CM difference from it; 2 units (148 fF) hold it within a few mV.
+xdcv1 vcmi vssa cap_cmim w=7.0e-6 l=7.0e-6
+xdcv2 vcmi vssa cap_cmim w=7.0e-6 l=7.0e-6
 * OTA_e: off at half rate (pdb_e low); its own vcmi replica is not used (vcmi_e stays local).
 xota_e tpe tne outp outn cmce vbcme vcmi_e ib_e pdb_e vdda vssa ota_tel
 xcmfb_e outp outn cmce vcm vbcme rf_e rf_eb cm_e cm_eb vdda vssa cmfb_sc
@@ -66,9 +72,11 @@ xcfon4 tno bfon cap_cmim w=7.0e-6 l=7.0e-6
 * w = 4 um: about 180 ohm at tt, small beside the 1 kOhm source; tau about 0.7 ns with 0.6 pF.
 xso_p inp bsop bfop s_o s_ob vdda vssa bootsw2 w=4u
 xso_n inn bson bfon s_o s_ob vdda vssa bootsw2 w=4u
-* advanced top-plate sampling to vcmi, p and n on one bootstrap; w = 2 um: top plates see only
-* the charge of their own caps, the switch's injection is common mode.
-xsao vcmi tpo tno sa_o sa_ob vdda vssa bootsw2 w=2u
+* advanced top-plate sampling to vcmi (0.375 V at tt, near the low rail): plain NMOS, gate at
+* vddd, about 0.8 V of Vgs; w = 2 um: the top plates see only the charge of their own caps, and
+* the switch's injection is common mode.
+xsaop tpo sa_o vcmi vssa sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xsaon tno sa_o vcmi vssa sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 * amplify: Cf_o bottom plates to the OTA_o outputs (in the loop: w = 4 um keeps its pole far)
 xaop eop bfop a_o a_ob vdda vssa bootsw w=4u
 xaon eon bfon a_o a_ob vdda vssa bootsw w=4u
@@ -79,9 +87,12 @@ xdpo_l bsop slo vrefn vssa sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u 
 xdno_h bson slbo vrefp vdda sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xdno_l bson sho vrefn vssa sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xdo_z vcm bsop bson szo szbo vdda vssa bootsw2 w=2u
-* x_o: odd top plates to OTA_o inputs (p-side caps to inn = sgon)
-xxop tpo sgon x_o x_ob vdda vssa bootsw w=4u
-xxon tno sgop x_o x_ob vdda vssa bootsw w=4u
+* x_o: odd top plates to OTA_o inputs (p-side caps to inn = sgon). Both sides sit at vcmi, so a
+* plain NMOS with its gate at vddd serves; it must be static: x_o is held closed through the whole
+* full-rate mode, where a bootstrapped switch would never recharge its boost cap (see
+* docs/failures/bootsw_held_on.md). w = 4 um: about 300 ohm in the loop, pole above 1 GHz.
+xxop tpo x_o sgon vssa sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xxon tno x_o sgop vssa sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 * OTA_o reset: outputs shorted while its feedback is open [R1]
 xrsto eop eon rst_o rst_ob vdda vssa bootsw w=2u
 
@@ -105,7 +116,8 @@ xcfen4 tne bfen cap_cmim w=7.0e-6 l=7.0e-6
 * sampling OTA_o's output
 xse_p eop bsep bfep s_e s_eb vdda vssa bootsw2 w=4u
 xse_n eon bsen bfen s_e s_eb vdda vssa bootsw2 w=4u
-xsae vcmi tpe tne sa_e sa_eb vdda vssa bootsw2 w=2u
+xsaep tpe sa_e vcmi vssa sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xsaen tne sa_e vcmi vssa sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 * full-rate feedback: Cf_e bottom plates to the pair output (OTA_e)
 xafp outp bfep af_e af_eb vdda vssa bootsw w=4u
 xafn outn bfen af_e af_eb vdda vssa bootsw w=4u
@@ -117,14 +129,19 @@ xdne_l bsen she vrefn vssa sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u 
 xde_z vcm bsep bsen sze szbe vdda vssa bootsw2 w=2u
 * OTA_e reset (full rate)
 xrste outp outn rst_e rst_eb vdda vssa bootsw w=2u
-* phase 3 (half rate): even summing node to OTA_o inputs, Cf_e to OTA_o outputs, OTA_o to the
-* pair output. w = 4 um: R_on C of x_e about 0.1 ns at tt (review R2 asks <= 0.3 ns at slow_cold)
-xxep sgon tpe x_e x_eb vdda vssa bootsw w=4u
-xxen sgop tne x_e x_eb vdda vssa bootsw w=4u
+* phase 3 (half rate): even summing node to OTA_o inputs (x_e, at vcmi: plain NMOS as x_o),
+* Cf_e to OTA_o outputs (f_e), OTA_o to the pair output (br).
+* x_e: w = 4 um, about 300 ohm: R_on C about 0.1 ns at tt (review R2 asks <= 0.3 ns at slow_cold)
+xxep tpe x_e sgon vssa sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xxen tne x_e sgop vssa sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 xfep eop bfep f_e f_eb vdda vssa bootsw w=4u
 xfen eon bfen f_e f_eb vdda vssa bootsw w=4u
-xbrp eop outp br brb vdda vssa bootsw w=4u
-xbrn eon outn br brb vdda vssa bootsw w=4u
+* br is held closed through the whole half-rate mode, so it cannot be bootstrapped (no off
+* phase to recharge a boost cap): a wide transmission gate (4 um / 8 um). It lies outside the
+* loop [R2]; it only carries amp2 to the next pair's sampling caps. At 0.6 V a tgate is weak at
+* slow_cold (R3): that case is open (signoff/pending).
+xbrp eop outp br brb vdda vssa tgate wn=4u wp=8u
+xbrn eon outn br brb vdda vssa tgate wn=4u wp=8u
 
 * ---------------- estimated wire loads
 cw_sgop sgop vssa 8f

@@ -1,41 +1,36 @@
-* strongarm: differential-difference StrongARM comparator with a clocked output latch
+* strongarm: differential-difference StrongARM comparator with a ratioed set latch (17 devices)
 *
 * Decides the sign of (inp - inn) - (refp - refn) at clk's rise; q high when positive.
 * Two equal NMOS input pairs share one tail and one pair of drain nodes: inp and refn pull dm,
 * inn and refp pull dp, so the threshold is refp - refn as long as the signal and the reference
-* sit at the same common mode (a CM difference moves the threshold, see the datasheet).
+* sit at the same common mode (a CM difference moves the threshold, see the datasheet and
+* docs/failures/ddcomp-cm-kickback.md). clk drives the tail and the reset PMOS directly (the
+* strobe comes from a drv buffer): no clock chain.
 *
-* Output: q and qb come from two static D latches, transparent while clk is high and holding
-* while clk is low. At clk's rise the latches open while the StrongARM is still in reset (both
-* outputs high), so q = qb = 0 until the decision: a comparator that has not decided when clk
-* falls stores q = qb = 0 (no decision), never the previous one [R7]. The StrongARM's own clock
-* ck is clk after four inverters, so the latches open before evaluation starts and close before
-* the reset reaches them (hold margin of two inverter delays and the buffer inverter).
-* Power-on: the latches hold whatever the operating point left until the first rise of clk;
-* decks give .ic on xNAME.xq and xNAME.xb (q = !xq, qb = !xb) where a defined start is needed.
+* Output latch: two cross-coupled weak inverters (q, qb) and one set PMOS a side, gate on the
+* StrongARM output: om falls on a positive decision and pulls q up, op on a negative one pulls
+* qb up; the weak inverters then drive the other side low. While clk is low (om = op = vdda) the
+* set PMOS are off and the inverters hold the decision until the next evaluation.
+* A comparator that is still near metastability keeps showing its previous bit until om and op
+* part (like any set/reset latch); the StrongARM decides within 0.5 ns at tt except within microvolts
+* of its threshold, and there either bit is inside the redundancy. The sub-ADC latches this output
+* once at amp's rise and takes both the code and the DAC selects from that one latched bit, so a
+* late or missing decision cannot make them disagree [R7] (see docs/failures/strongarm-memory.md).
+* The set PMOS gates are the only load on om/op, equal on both sides. Their gate capacitance still
+* depends on the latch state (channel to a high or a low drain while om/op dip): with 0.8u this
+* pushed the next decision towards the opposite bit by more than 3 mV (decide bench, tt); at 0.4u
+* it is below the bench's 3 mV steps.
+* Power-on: the latch holds what the operating point left until the first decision; decks give
+* .ic on the nets at q and qb where a defined start is needed.
 *
 * Parameters: win, lin: input device size (offset: sigma(dVT) = 3.9 mV um / sqrt(W L) a device,
 * four devices add up to 2 sigma(dVT) at the input). Defaults 3u x 0.4u: about 7 mV from the
 * input pairs (sub-ADC, budget 10 mV); the flash uses 8u x 0.5u (about 3.9 mV, budget 5 mV).
 .subckt strongarm inp inn refp refn clk q qb vdda vssa win=3u lin=0.4u
 
-* ---- clock chain: c1 = !clk, c2 = clk (latch clocks), ck = clk after four inverters
-* (StrongARM clock). Small: the chain is a third of the energy of a decision.
-* c1, c2: minimum inverters; each drives eight pass-gate gates (about 3 fF)
-xmc1p c1 clk vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
-xmc1n c1 clk vssa vssa sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-xmc2p c2 c1 vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
-xmc2n c2 c1 vssa vssa sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-* c3: minimum, drives the last inverter (about 2 fF)
-xmc3p c3 c2 vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
-xmc3n c3 c2 vssa vssa sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-* ck: drives the tail (2u) and four reset PMOS (4 x 0.4u), about 5 fF, edge about 70 ps
-xmc4p ck c3 vdda vdda sg13_lv_pmos w=0.8u l=0.13u as=0.232p ad=0.232p ps=2.18u pd=2.18u
-xmc4n ck c3 vssa vssa sg13_lv_nmos w=0.4u l=0.13u as=0.116p ad=0.116p ps=1.38u pd=1.38u
-
-* ---- StrongARM core
+* ---- StrongARM core (11 devices)
 * tail: 2u at Lmin, in triode when on; sets the integration current
-xmt tail ck vssa vssa sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xmt tail clk vssa vssa sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 * input pairs: signal (inp, inn) and reference (refn, refp), four equal devices (offset, above)
 xm1 dm inp tail vssa sg13_lv_nmos w={win} l={lin} as={win*0.29u} ad={win*0.29u} ps={2*(win+0.29u)} pd={2*(win+0.29u)}
 xm2 dp inn tail vssa sg13_lv_nmos w={win} l={lin} as={win*0.29u} ad={win*0.29u} ps={2*(win+0.29u)} pd={2*(win+0.29u)}
@@ -47,46 +42,21 @@ xm6 op om dp vssa sg13_lv_nmos w=0.7u l=0.2u as=0.203p ad=0.203p ps=1.98u pd=1.9
 * latch PMOS: 0.7u x 0.2u, regeneration to vdda; small, the decision energy is mostly CV^2 here
 xm7 om op vdda vdda sg13_lv_pmos w=0.7u l=0.2u as=0.203p ad=0.203p ps=1.98u pd=1.98u
 xm8 op om vdda vdda sg13_lv_pmos w=0.7u l=0.2u as=0.203p ad=0.203p ps=1.98u pd=1.98u
-* reset PMOS: precharge om, op, dm, dp to vdda while ck is low; 0.4u resets 6 fF in about 0.1 ns
-xm9 om ck vdda vdda sg13_lv_pmos w=0.4u l=0.13u as=0.116p ad=0.116p ps=1.38u pd=1.38u
-xm10 op ck vdda vdda sg13_lv_pmos w=0.4u l=0.13u as=0.116p ad=0.116p ps=1.38u pd=1.38u
-xm11 dm ck vdda vdda sg13_lv_pmos w=0.4u l=0.13u as=0.116p ad=0.116p ps=1.38u pd=1.38u
-xm12 dp ck vdda vdda sg13_lv_pmos w=0.4u l=0.13u as=0.116p ad=0.116p ps=1.38u pd=1.38u
+* reset PMOS on om/op only: 0.6u resets 6 fF in about 0.1 ns. dm/dp are recharged through the
+* latch NMOS (gates at vdda in reset) to vdda - VT, equally on both sides: no state kept there.
+xm9 om clk vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
+xm10 op clk vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
 
-* ---- output latches (one a side, equal loads on om and op)
-* om falls on a positive decision: q = !om. op falls on a negative one: qb = !op.
-* Two buffer inverters a side (om -> am1 -> am2) isolate the StrongARM from the latch: at clk's
-* rise the latch is cleared through its pass gate, and that step kicks the node in front of it;
-* with one buffer the kick reached om/op through the buffer's Miller capacitance as a few mV
-* that repeated the last decision (docs/failures/strongarm-memory.md). First buffer: 0.4u/0.4u,
-* threshold near 0.5 V, below the common-mode dip of om/op before regeneration, and under 1 fF
-* on om/op; second: minimum.
-xmam1 am1 om vdda vdda sg13_lv_pmos w=0.4u l=0.13u as=0.116p ad=0.116p ps=1.38u pd=1.38u
-xmam2 am1 om vssa vssa sg13_lv_nmos w=0.4u l=0.13u as=0.116p ad=0.116p ps=1.38u pd=1.38u
-xmam3 am2 am1 vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
-xmam4 am2 am1 vssa vssa sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-xmap1 ap1 op vdda vdda sg13_lv_pmos w=0.4u l=0.13u as=0.116p ad=0.116p ps=1.38u pd=1.38u
-xmap2 ap1 op vssa vssa sg13_lv_nmos w=0.4u l=0.13u as=0.116p ad=0.116p ps=1.38u pd=1.38u
-xmap3 ap2 ap1 vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
-xmap4 ap2 ap1 vssa vssa sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-* pass gate am2 -> xq while clk is high; minimum devices (one inverter gate behind)
-xmtq1 am2 c2 xq vssa sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-xmtq2 am2 c1 xq vdda sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-* output inverter xq -> q (q = !om): 0.6u/0.3u drives about 10 fF in about 0.1 ns
-xmoq1 q xq vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
-xmoq2 q xq vssa vssa sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-* feedback: weak inverter q -> yq and pass gate yq -> xq while clk is low (holds the decision)
-xmfq1 yq q vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-xmfq2 yq q vssa vssa sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-xmgq1 yq c1 xq vssa sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-xmgq2 yq c2 xq vdda sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-* the same for op -> qb
-xmtb1 ap2 c2 xb vssa sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-xmtb2 ap2 c1 xb vdda sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-xmob1 qb xb vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
-xmob2 qb xb vssa vssa sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-xmfb1 yb qb vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-xmfb2 yb qb vssa vssa sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-xmgb1 yb c1 xb vssa sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-xmgb2 yb c2 xb vdda sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+* ---- ratioed set latch (4 devices + 2 set PMOS)
+* set PMOS: 0.4u x 0.13u, on hard when its om/op falls to 0 (several times the hold pull-down,
+* also at slow_cold); small, so the latch state hardly loads om/op (above)
+xms1 q om vdda vdda sg13_lv_pmos w=0.4u l=0.13u as=0.116p ad=0.116p ps=1.38u pd=1.38u
+xms2 qb op vdda vdda sg13_lv_pmos w=0.4u l=0.13u as=0.116p ad=0.116p ps=1.38u pd=1.38u
+* hold inverters: pull-down 0.2u x 1u (weak: the set PMOS must win it; 0.3u x 0.5u lost at
+* slow_cold, docs/failures/strongarm-set-latch-ratio.md); it pulls the loser's output down in about
+* 1 ns into 10 fF, well inside the 12 ns from strobe to amp. Pull-up minimum.
+xmh1 q qb vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+xmh2 q qb vssa vssa sg13_lv_nmos w=0.2u l=1u as=0.058p ad=0.058p ps=0.98u pd=0.98u
+xmh3 qb q vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+xmh4 qb q vssa vssa sg13_lv_nmos w=0.2u l=1u as=0.058p ad=0.058p ps=0.98u pd=0.98u
 .ends strongarm

@@ -21,7 +21,8 @@ differs from the plan, the reason is given here.
 | ota_tel | inp inn outp outn cmc vbcm vcmi ib pdb vdda vssa |
 | cmfb_sc | outp outn cmc vcm vbcm ph_r ph_rb ph_s ph_sb vdda vssa |
 | tgate | a b en enb vdda vssa (params wn wp) |
-| bootsw | a b en enb vdda vssa (param w: switch width); a is the driven (source) side |
+| bootsw | a b en enb vdda vssa (param w: switch width); a is the driving side, whose level the gate tracks; only for switches that open every conversion (a switch held closed never recharges its boost cap) |
+| bootsw2 | a b1 b2 en enb vdda vssa (param w): two bootstrapped switches from one driving node a |
 | strongarm | inp inn refp refn clk q qb vdda vssa |
 | subadc15 | inp inn thp thn strobe amp d_hi d_lo sh shb sl slb sz szb vdda vssa vddd |
 | flash2 | inp inn t0 t1 t2 t3 t4 strobe f0 f1 f2 vdda vssa |
@@ -37,8 +38,10 @@ differs from the plan, the reason is given here.
   cmc is driven by cmfb_sc.
 - cmfb_sc: ph_r refresh (refresh caps to vcm and vbcm), ph_s share (refresh caps across the sense
   caps); ph_r and ph_s never overlap; *b are the complements from drv.
-- strongarm: decides sign of (inp - inn) - (refp - refn) at clk's rise; q high when positive;
-  clk low = reset (q = qb = low after the output latch's precharge, or latched outputs held: see file).
+- strongarm: decides the sign of (inp - inn) - (refp - refn) at clk's rise; q high when
+  positive; q/qb hold the last decision while clk is low (set latch). A comparator still undecided
+  when its amp line rises leaves the previous bit; code and DAC still take the same latched bit
+  (R7), and such an input lies within microvolts of the threshold, inside the redundancy.
 - subadc15: two strongarms, +VR/4 (refp = thp = t3, refn = thn = t1) and -VR/4 (swapped), strobed
   by `strobe`. At `amp`'s rise their outputs are latched: d_hi (input above +VR/4), d_lo (below
   -VR/4); both low = D 0; held until the next rise of amp. The DAC selects are those latched bits

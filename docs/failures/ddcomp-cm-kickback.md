@@ -26,3 +26,9 @@ a gate equal on the residue nodes and the taps: a third comparator's dummy gates
 and tap decoupling sized against the last OTA's output node);
 smaller flash input devices with the offset taken back by a longer L; a kickback-isolating
 input (cascode or a preamplifier) if those are not enough. The flash bench keeps +-5 mV.
+
+Update (flash): ip/flash2.sp now has a dummy front end (tail, one 8u x 0.5u input device on each
+of t0, t2, t4 to a shared drain with a reset PMOS), so each tap carries three kicked gates like
+each residue node. benches/flash.sp at tt: flash_errors = 0 at +-5 mV, and also 0 with the steps
+at +-2 mV around each threshold (same deck, steps edited; schematic). Closed for tt; the corners
+are still to be run.

@@ -13,3 +13,8 @@ devices, 2u tail, 3u x 0.4u inputs, 0.6u/0.3u output inverters: 108 fJ a decisio
 and qb (core 55, chain 30, latches 24). Still 8 % over: open. Next steps: a clocked-inverter
 (C2MOS) latch with one clock phase instead of two pass gates, and minimum q/qb inverters where
 the load is one gate.
+
+Update (17-device strongarm, set latch, no clock chain): 71 fJ a decision in the same kind of
+standalone deck (3u x 0.4u inputs, 5 fF on q and qb, decisions alternating at +-0.1 mV, clk from an
+ideal source; tt, schematic). The clk gate load (tail and two reset PMOS) is now on the strobe
+driver. Closed.

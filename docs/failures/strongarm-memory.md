@@ -15,3 +15,12 @@ was on om/op).
 Fix: two inverters a side between om/op and the latch's pass gate (the first one 0.4u/0.4u with a
 low threshold, the second minimum), so the clear step is attenuated twice before it reaches the
 StrongARM. The same deck then decides +-0.1 mV correctly in both orders of history.
+
+Update (17-device strongarm): the clocked output latches, their clear at clk's rise and the two
+buffer inverters a side are gone. The output is now a set latch (set PMOS gated by om/op, weak
+cross-coupled hold inverters), with no clear step to kick om/op. What remains of this failure is
+the state dependence of the set PMOS gate capacitance, which pushes towards the opposite bit; it
+is kept below the decide bench's 3 mV steps by sizing (strongarm-set-latch-anti-memory.md). A
+standalone deck (ideal sources, tt, schematic) decides -0.5 uV right after +25 mV and +0.5 uV right
+after -25 mV. An undecided comparator now shows its previous bit instead of q = qb = 0; the sub-ADC
+latches the bit once at amp's rise and takes the code and the DAC selects from it, so R7 holds.
