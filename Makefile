@@ -15,8 +15,8 @@ setup:
 
 convert: setup cosim
 	$(SIGNOFF) sim signoff/ossrac.toml convert_full --corner tt
-	$(PYTHON) benches/convert_post.py build/signoff/ossrac.sim.convert_full/spec/convert_full/tt/convert.dat \
-	  --bin 61 --count 128 --period 100e-9 --png docs/spectrum_full.png
+	$(PYTHON) scripts/spectrum_plot.py build/signoff/ossrac.sim.convert_full/spec/convert_full/tt/codes.txt \
+	  --bin 61 --fs 10e6 --png docs/spectrum_full.png --title "10 MS/s, tt, transistors:"
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests

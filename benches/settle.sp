@@ -18,7 +18,7 @@ settle: first-pair residue against its settled value, full-scale steps, both mod
 .include benches/nextload.inc
 .include ip/stage_pair.sp
 .param tkf=6.25n tkh=12.5n wf=6 wh=3
-.option method=trap reltol=1e-3
+.option method=gear reltol=1e-3
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
@@ -68,20 +68,23 @@ tran 0.2n 1.42u 0 2n uic
 let rf = v(xpf.eop) - v(xpf.eon)
 let rh = v(xph.eop) - v(xph.eon)
 let ph = v(outph) - v(outnh)
+let fa = vector(4)
+let ha = vector(4)
+let hb = vector(4)
 let k = 0
 while k < 4
   let t = (16*(k + 6) + 15)*6.25e-9 - 0.05e-9
   unlet m
   meas tran m find rf at=$&t
-  set sfa{$&k} = "$&m"
+  let fa[k] = m
   let t = (16*(k + 3) + 10)*12.5e-9 - 0.05e-9
   unlet m
   meas tran m find rh at=$&t
-  set sha{$&k} = "$&m"
+  let ha[k] = m
   let t = (16*(k + 3) + 15)*12.5e-9 - 0.05e-9
   unlet m
   meas tran m find ph at=$&t
-  set shb{$&k} = "$&m"
+  let hb[k] = m
   let t = (16*(k + 3) + 12)*12.5e-9 + 1e-9
   unlet m
   meas tran m find rh at=$&t
@@ -105,24 +108,27 @@ while k < 4
   let t = (16*(k + 1) + 15)*125e-9 - 1e-9
   unlet m
   meas tran m find rf at=$&t
-  let e = abs(m - $sfa{$&k})*1000
-  echo "full conversion $&k: settled $&m V, run $sfa{$&k} V, error $&e mV"
+  let r = tran1.fa[k]
+  let e = abs(m - r)*1000
+  echo "full conversion $&k: settled $&m V, run $&r V, error $&e mV"
   if e > ef
     let ef = e
   end
   let t = (16*(k + 1) + 10)*250e-9 - 1e-9
   unlet m
   meas tran m find rh at=$&t
-  let e = abs(m - $sha{$&k})*1000
-  echo "half amp1 conversion $&k: settled $&m V, run $sha{$&k} V, error $&e mV"
+  let r = tran1.ha[k]
+  let e = abs(m - r)*1000
+  echo "half amp1 conversion $&k: settled $&m V, run $&r V, error $&e mV"
   if e > eh
     let eh = e
   end
   let t = (16*(k + 1) + 15)*250e-9 - 1e-9
   unlet m
   meas tran m find ph at=$&t
-  let e = abs(m - $shb{$&k})*1000
-  echo "half amp2 conversion $&k: settled $&m V, run $shb{$&k} V, error $&e mV"
+  let r = tran1.hb[k]
+  let e = abs(m - r)*1000
+  echo "half amp2 conversion $&k: settled $&m V, run $&r V, error $&e mV"
   if e > eh
     let eh = e
   end
