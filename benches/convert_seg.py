@@ -11,8 +11,12 @@ side, one ngspice thread each; the codes are read as in benches/convert_post.py 
 order, then SNDR and SFDR are taken of the whole record (meas/spectrum.py).
 
 Each segment's deck is benches/adc_harness.inc with the kit's header and the cells' netlist
-from signoff ($SIGNOFF_HEADER, $SIGNOFF_NETLIST). Any ngspice failure, a missing data file or a
-short record fails the bench (non-zero exit).
+from signoff ($SIGNOFF_HEADER, $SIGNOFF_NETLIST). ngspice runs the trapezoidal method at reltol
+1e-3 first; a segment that stops ('timestep too small') runs again with gear at reltol 1e-4.
+Any ngspice failure left after that, a missing data file or a short record fails the bench
+(non-zero exit). In this version the records run at the typical corner only; at any other
+corner the bench exits non-zero without simulating, and the rows that hold every corner stay
+open in signoff/pending.
 
   python3 benches/convert_seg.py --mode full --count 128 --bin 61 --segments 4
   python3 benches/convert_seg.py --mode half --count 64 --bin 29 --segments 4
@@ -36,11 +40,14 @@ MODES = {
     "full": {"fs": 10e6, "tclk": 6.25e-9, "mode": "0", "warm": 14},
     "half": {"fs": 5e6, "tclk": 12.5e-9, "mode": "{vddd}", "warm": 15},
 }
+# ngspice's integration options, tried in order: the trapezoidal method at reltol 1e-3 first;
+# a segment that stops with 'timestep too small' is run again with gear at reltol 1e-4 (slower).
+TRIES = ["method=trap reltol=1e-3", "method=gear reltol=1e-4"]
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 SIGNALS = ["valid"] + [f"dout{i}" for i in range(8)]
 
 
-def deck(mode, fin, phase_deg, tstop, header, netlist):
+def deck(mode, fin, phase_deg, tstop, header, netlist, options):
     m = MODES[mode]
     save = " ".join(f"v({s})" for s in SIGNALS)
     return f"""convert {mode} segment
@@ -48,7 +55,7 @@ def deck(mode, fin, phase_deg, tstop, header, netlist):
 .include {netlist}
 .param tclk={m['tclk']}
 .include harness.inc
-.option method=gear reltol=1e-3
+.option {options}
 vinp vinp_src 0 sin(0.6 0.15 {fin} 0 0 {phase_deg})
 vinn vinn_src 0 sin(0.6 -0.15 {fin} 0 0 {phase_deg})
 vclk clks 0 pulse(0 {{vddd}} {{0.5*tclk}} 200p 200p {{0.5*tclk-200p}} {{tclk}})
@@ -62,6 +69,12 @@ wrdata convert.dat {save}
 .endc
 .end
 """
+
+
+def segment_phase(fin, segment, k, period):
+    """Input phase (degrees) of segment `segment` of k samples, so that its i-th sample is
+    sample segment*k + i of one coherent record: the sine advanced by segment*k periods."""
+    return (360.0 * fin * segment * k * period) % 360.0
 
 
 def spiceinit(folder):
@@ -93,6 +106,13 @@ def main():
     ap.add_argument("--segments", type=int, default=4)
     a = ap.parse_args()
     m = MODES[a.mode]
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    if corner != "tt":
+        # Not simulated: the converter's corners are the next step of the work, and one corner
+        # of these records costs about 250 core-minutes. The rows that hold every corner stay
+        # open in signoff/pending until then.
+        sys.exit(f"convert_seg: not run at the corner {corner or '(none)'}: the convert records run at tt only "
+                 "in this version (signoff/pending)")
     if a.count % a.segments:
         raise SystemExit("convert_seg: count must be a multiple of segments")
     k = a.count // a.segments
@@ -103,39 +123,48 @@ def main():
     netlist = os.environ.get("SIGNOFF_NETLIST") or sys.exit("convert_seg: SIGNOFF_NETLIST is not set")
     vdd = float(os.environ.get("SIGNOFF_VDDD", os.environ.get("SIGNOFF_VDD", "1.2")))
     tstop = (m["warm"] + k + 1) * period
-    runs = []
+    folders = []
     for j in range(a.segments):
         folder = os.path.join(out, f"seg{j}")
         os.makedirs(folder, exist_ok=True)
         spiceinit(folder)
-        phase = (360.0 * fin * j * k * period) % 360.0
-        with open(os.path.join(folder, "run.sp"), "w") as f:
-            f.write(deck(a.mode, fin, phase, tstop, header, netlist))
         # the harness names the logic's Icarus build under $ROOT, the project's root
         with open(os.path.join(ROOT, "benches", "adc_harness.inc")) as f:
             harness = f.read().replace("$ROOT", ROOT)
         with open(os.path.join(folder, "harness.inc"), "w") as f:
             f.write(harness)
+        folders.append(folder)
+
+    def start(j, options):
+        folder = folders[j]
+        phase = segment_phase(fin, j, k, period)
+        with open(os.path.join(folder, "run.sp"), "w") as f:
+            f.write(deck(a.mode, fin, phase, tstop, header, netlist, options))
         env = dict(os.environ, SPICE_USERINIT_DIR=folder)
         log = open(os.path.join(folder, "run.log"), "w")
-        runs.append((j, folder, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, env=env,
-                                                      stdout=log, stderr=subprocess.STDOUT)))
-    codes = []
-    failed = []
-    for j, folder, log, p in runs:
-        rc = p.wait()
+        return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, env=env, stdout=log,
+                                stderr=subprocess.STDOUT), log
+
+    def failed(j, process, log):
+        rc = process.wait()
         log.close()
-        text = open(os.path.join(folder, "run.log")).read()
-        bad = rc != 0 or "Error" in text or "too small" in text or "aborted" in text
-        if bad:
-            failed.append(j)
-            continue
+        text = open(os.path.join(folders[j], "run.log")).read()
+        return rc != 0 or "Error" in text or "too small" in text or "aborted" in text
+
+    bad = list(range(a.segments))
+    for options in TRIES:
+        runs = [(j, *start(j, options)) for j in bad]
+        bad = [j for j, process, log in runs if failed(j, process, log)]
+        for j in bad:
+            print(f"convert_seg: segment {j} failed with {options}", file=sys.stderr)
+        if not bad:
+            break
+    if bad:
+        sys.exit(1)
+    codes = []
+    for folder in folders:
         t, c = load(os.path.join(folder, "convert.dat"))
         codes.append(read_codes(t, c["valid"], [c[f"dout{i}"] for i in range(8)], period, k, vdd))
-    if failed:
-        for j in failed:
-            print(f"convert_seg: segment {j} failed, see {os.path.join(out, f'seg{j}', 'run.log')}", file=sys.stderr)
-        sys.exit(1)
     record = np.concatenate(codes)
     np.savetxt(os.path.join(out, "codes.txt"), record, fmt="%d")
     print(f"sndr_db = {sndr_db(record, a.bin):.3f}")

@@ -6,6 +6,8 @@ settle: first-pair residue against its settled value, full-scale steps, both mod
 *   half rate (5 MS/s, tick 12.5 ns): +0.32, -0.32, +0.20, -0.04 V (+0.20 and -0.04 give
 *     stage-1 residues of +0.08 and -0.08 V: amp2 starts across stage 2's decision edges)
 * Figures: the stage-1 residue (OTA_o output) when the even caps' top plates open (end of amp1),
+* at full rate also the stage-2 residue (the pair output) when the next pair's top plates open,
+* printed as err_full_stage2_mv beside the row's err_full_mv,
 * and at half rate also the pair output when the next pair's top plates open (end of amp2, phase
 * 3), each against the same conversion run again with every tick 20 times longer (the settled
 * value). err_full_mv and err_half_mv: the worst absolute difference, differential, in mV.
@@ -18,7 +20,7 @@ settle: first-pair residue against its settled value, full-scale steps, both mod
 .include benches/nextload.inc
 .include ip/stage_pair.sp
 .param tkf=6.25n tkh=12.5n wf=6 wh=3
-.option method=gear reltol=1e-3
+.option method=gear reltol=1e-4
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
@@ -68,7 +70,9 @@ tran 0.2n 1.42u 0 2n uic
 let rf = v(xpf.eop) - v(xpf.eon)
 let rh = v(xph.eop) - v(xph.eon)
 let ph = v(outph) - v(outnh)
+let pf = v(outpf) - v(outnf)
 let fa = vector(4)
+let fb = vector(4)
 let ha = vector(4)
 let hb = vector(4)
 let k = 0
@@ -77,6 +81,10 @@ while k < 4
   unlet m
   meas tran m find rf at=$&t
   let fa[k] = m
+  let t = (16*(k + 7) + 7)*6.25e-9 - 0.05e-9
+  unlet m
+  meas tran m find pf at=$&t
+  let fb[k] = m
   let t = (16*(k + 3) + 10)*12.5e-9 - 0.05e-9
   unlet m
   meas tran m find rh at=$&t
@@ -101,7 +109,9 @@ tran 0.2n 20.2u 0 20n uic
 let rf = v(xpf.eop) - v(xpf.eon)
 let rh = v(xph.eop) - v(xph.eon)
 let ph = v(outph) - v(outnh)
+let pf = v(outpf) - v(outnf)
 let ef = 0
+let ef2 = 0
 let eh = 0
 let k = 0
 while k < 4
@@ -113,6 +123,15 @@ while k < 4
   echo "full conversion $&k: settled $&m V, run $&r V, error $&e mV"
   if e > ef
     let ef = e
+  end
+  let t = (16*(k + 2) + 7)*125e-9 - 1e-9
+  unlet m
+  meas tran m find pf at=$&t
+  let r = tran1.fb[k]
+  let e = abs(m - r)*1000
+  echo "full stage 2 conversion $&k: settled $&m V, run $&r V, error $&e mV"
+  if e > ef2
+    let ef2 = e
   end
   let t = (16*(k + 1) + 10)*250e-9 - 1e-9
   unlet m
@@ -135,6 +154,7 @@ while k < 4
   let k = k + 1
 end
 echo "err_full_mv = $&ef"
+echo "err_full_stage2_mv = $&ef2"
 echo "err_half_mv = $&eh"
 .endc
 .end

@@ -44,7 +44,9 @@ xcmfb_o eop eon cmco vcm vbcmo rst_o rst_ob cm_o cm_ob vdda vssa cmfb_sc
 xdcv1 vcmi vssa cap_cmim w=7.0e-6 l=7.0e-6
 xdcv2 vcmi vssa cap_cmim w=7.0e-6 l=7.0e-6
 * OTA_e: off at half rate (pdb_e low); its own vcmi replica is not used (vcmi_e stays local).
-xota_e tpe tne outp outn cmce vbcme vcmi_e ib_e pdb_e vdda vssa ota_tel
+* As for OTA_o, the p-side caps' top plates (tpe) face the inn input and Cf_e returns to outp:
+* negative feedback (docs/failures/even_ota_polarity.md).
+xota_e tne tpe outp outn cmce vbcme vcmi_e ib_e pdb_e vdda vssa ota_tel
 xcmfb_e outp outn cmce vcm vbcme rf_e rf_eb cm_e cm_eb vdda vssa cmfb_sc
 
 * ---------------- odd stage (samples the pair input, amplifies on OTA_o)

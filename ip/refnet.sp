@@ -7,8 +7,11 @@
 * Wide (1 um) segments: mismatch and edge (dw) errors of the tap voltages well under 1 mV.
 * Each segment is its own instance (matched units, separate mismatch draws).
 * Decoupling on cap_cmim (about 1.5 fF/um2):
-*  - vrefp, vrefn, vcm: 2 x 50 x 50 um each, about 7.5 pF: the DAC's charge steps (4 units of
-*    74 fF a side, six stages) come from these nodes behind the bench's 10 Ohm.
+*  - vrefp, vrefn, vcm: none. They come from the bench through 10 Ohm, so the DAC's charge
+*    steps (4 units of 74 fF a side, six stages, about 2 pF at most) settle with a time constant
+*    near 20 ps, well inside the amplify phase. A 7.5 pF MIM decap there (the kit's cap_cmim has
+*    a 55 mOhm series resistance) made ngspice stop with 'timestep too small' at the DAC's
+*    switching in settle and convert runs (docs/failures/refnet_decap_timestep.md).
 *  - each tap: 20 x 20 um, about 0.6 pF: the comparators' kickback (a few fF of gate swing a
 *    strobe) against a tap resistance of at most 4 kOhm (t2): tau about 2.4 ns, settled well
 *    within the 100 ns between strobes of one comparator, and the step is under 1 mV.
@@ -22,13 +25,6 @@ xr5 t2 t3 vssa rppd w=1e-6 l=7.5e-6 b=0 m=1
 xr6 t3 t4 vssa rppd w=1e-6 l=7.5e-6 b=0 m=1
 xr7 t4 n7 vssa rppd w=1e-6 l=7.5e-6 b=0 m=1
 xr8 n7 vrefp vssa rppd w=1e-6 l=7.5e-6 b=0 m=1
-* reference and vcm decoupling, two 50 x 50 um units each
-xcp1 vrefp vssa cap_cmim w=50e-6 l=50e-6
-xcp2 vrefp vssa cap_cmim w=50e-6 l=50e-6
-xcn1 vrefn vssa cap_cmim w=50e-6 l=50e-6
-xcn2 vrefn vssa cap_cmim w=50e-6 l=50e-6
-xcm1 vcm vssa cap_cmim w=50e-6 l=50e-6
-xcm2 vcm vssa cap_cmim w=50e-6 l=50e-6
 * tap decoupling, 20 x 20 um each
 xct0 t0 vssa cap_cmim w=20e-6 l=20e-6
 xct1 t1 vssa cap_cmim w=20e-6 l=20e-6

@@ -1,0 +1,60 @@
+"""Known answers for the segmenting of the convert record (benches/convert_seg.py)."""
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+import convert_seg  # noqa: E402
+
+
+def test_phase_of_full_rate_segments():
+    # bin 61 of 128 at 10 MS/s, 4 segments of 32: each segment advances 61*32/128 = 15.25 periods
+    fin = 61 * 10e6 / 128
+    phases = [convert_seg.segment_phase(fin, j, 32, 100e-9) for j in range(4)]
+    assert phases == pytest.approx([0.0, 90.0, 180.0, 270.0], abs=1e-6)
+
+
+def test_segments_join_into_the_continuous_record():
+    n, k, b, fs = 64, 16, 29, 5e6
+    fin = b * fs / n
+    t0 = 37e-9  # any sample instant after the warm-up, the same in every segment
+    whole = np.sin(2 * np.pi * fin * (t0 + np.arange(n) / fs))
+    joined = np.concatenate([
+        np.sin(2 * np.pi * fin * (t0 + np.arange(k) / fs) + np.radians(convert_seg.segment_phase(fin, j, k, 1 / fs)))
+        for j in range(n // k)])
+    assert joined == pytest.approx(whole, abs=1e-9)
+
+
+def test_wrong_sign_of_phase_would_not_join():
+    n, k, b, fs = 64, 16, 29, 5e6
+    fin = b * fs / n
+    whole = np.sin(2 * np.pi * fin * np.arange(n) / fs)
+    joined = np.concatenate([
+        np.sin(2 * np.pi * fin * np.arange(k) / fs - np.radians(convert_seg.segment_phase(fin, j, k, 1 / fs)))
+        for j in range(n // k)])
+    assert np.max(np.abs(joined - whole)) > 0.5
+
+
+def test_data_file_without_a_column_fails(tmp_path):
+    p = tmp_path / "convert.dat"
+    p.write_text("time v(valid) v(dout0)\n0 0 0\n1e-9 1.2 0\n")
+    with pytest.raises(SystemExit):
+        convert_seg.load(str(p))
+
+
+def test_garbled_data_file_fails(tmp_path):
+    p = tmp_path / "convert.dat"
+    names = " ".join(["time"] + [f"v({s})" for s in convert_seg.SIGNALS])
+    p.write_text(names + "\n0 0 0 x\n")
+    with pytest.raises(ValueError):
+        convert_seg.load(str(p))
+
+
+def test_not_run_off_the_typical_corner(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "slow_cold")
+    monkeypatch.setattr(sys, "argv", ["convert_seg.py", "--mode", "full", "--count", "128", "--bin", "61"])
+    with pytest.raises(SystemExit) as e:
+        convert_seg.main()
+    assert e.value.code not in (0, None)

@@ -21,7 +21,31 @@ pairs feed a 2-bit flash; digital correction adds the digits.
 
 ## Results
 
-RESULTS_TABLE
+Every figure is from the schematic (ngspice 45, the kit's PSP models, junction areas and
+estimated wire loads), from `signoff sim signoff/ossrac.toml BENCH --corner CORNER`; the
+model, the drawn pair and the extracted netlist are not built yet. Limits are the
+specification's (signoff/ossrac.limits.toml); the project's own rows are in signoff/ossrac.toml.
+
+| row | figure | limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| convert_full_tt | SNDR, 10 MS/s, 128 samples at bin 61 (convert_full) | >= 45 dB | CF_TT | not run (pending) | not run (pending) |
+| convert_half_tt | SNDR, 5 MS/s, 64 samples at bin 29 (convert_half) | >= 45 dB | CH_TT | not run (pending) | not run (pending) |
+| ota_pm_full / ota_pm_half | OTA loop phase margin with stage loads (stab) | >= 60 deg | 109.3 / 109.3 | 78.6 / 78.6 | 98.7 / 98.7 |
+| cmfb_pm_full / cmfb_pm_half | CMFB loop phase margin (stab) | >= 50 deg | 144.3 / 141.6 | 102.6 / 102.6 | 142.3 / 139.3 |
+| settle_full | stage-1 residue error at the end of amplification, full-scale steps (settle) | <= 1 mV | SF_TT | SF_SC | SF_FH |
+| settle_half | first-pair residue error, amp1 and amp2 (settle) | <= 1 mV | SH_TT | SH_SC | SH_FH |
+| noise | input-referred noise, an estimate from .noise (noise) | <= 0.3 LSB | 0.107 | 0.147 | 0.124 |
+| power_full | supply power at 10 MS/s (power) | <= 3.2 mW | PF_TT | - | - |
+| power_ratio | half-rate over full-rate power (power) | <= 0.6 | PR_TT | - | - |
+| startup | bias start-up from 0 V, 1 us ramp (startup) | <= 5 us | 1.00 | 1.07 | 0.98 |
+| startup_zero / startup_ramp | from the zero-current state / 10 ms ramp (startup_hold) | <= 5 us | 0.32 / 0 | 0.38 / 0 | 0.32 / 0 |
+| ota_headroom | smallest Vds - Vdsat at +-0.16 V outputs (ota_margins) | >= 0 mV | 43.4 | 11.8 | -90.5 (missed) |
+| switch_spread | input switch on-resistance spread 0.44-0.76 V (ron) | <= 300 ohm | 96.5 | 187.9 | 61.5 |
+| decision_time | sub-ADC decision, 10 uV from threshold (decide) | <= 12.5 ns | 0.33 | 0.52 | 0.27 |
+| decision_agree / flash_bits | code/DAC disagreement, flash errors at +-5 mV (decide, flash) | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| logic_bench / logic_reset | failures, unknown outputs (logic, Icarus) | 0 | 0 / 0 | - | - |
+
+What is open, and why, is signoff/pending (CI prints it). Run times are in docs/runtime.md.
 
 ## Commands
 
