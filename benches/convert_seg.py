@@ -11,8 +11,8 @@ side, one ngspice thread each; the codes are read as in benches/convert_post.py 
 order, then SNDR and SFDR are taken of the whole record (meas/spectrum.py).
 
 Each segment's deck is benches/adc_harness.inc with the kit's header and the cells' netlist
-from signoff ($SIGNOFF_HEADER, $SIGNOFF_NETLIST). ngspice runs the trapezoidal method at reltol
-1e-3 first; a segment that stops ('timestep too small') runs again with gear at reltol 1e-4.
+from signoff ($SIGNOFF_HEADER, $SIGNOFF_NETLIST). ngspice runs gear at reltol 1e-3 first; a
+segment that stops ('timestep too small') runs again at reltol 1e-4.
 Any ngspice failure left after that, a missing data file or a short record fails the bench
 (non-zero exit). In this version the records run at the typical corner only; at any other
 corner the bench exits non-zero without simulating, and the rows that hold every corner stay
@@ -40,9 +40,9 @@ MODES = {
     "full": {"fs": 10e6, "tclk": 6.25e-9, "mode": "0", "warm": 14},
     "half": {"fs": 5e6, "tclk": 12.5e-9, "mode": "{vddd}", "warm": 15},
 }
-# ngspice's integration options, tried in order: the trapezoidal method at reltol 1e-3 first;
-# a segment that stops with 'timestep too small' is run again with gear at reltol 1e-4 (slower).
-TRIES = ["method=trap reltol=1e-3", "method=gear reltol=1e-4"]
+# ngspice's integration options, tried in order: gear at reltol 1e-3 first; a segment that stops
+# with 'timestep too small' is run again at reltol 1e-4 (slower).
+TRIES = ["method=gear reltol=1e-3", "method=gear reltol=1e-4"]
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 SIGNALS = ["valid"] + [f"dout{i}" for i in range(8)]
 

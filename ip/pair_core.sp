@@ -84,9 +84,12 @@ xaop eop bfop a_o a_ob vdda vssa bootsw w=4u
 xaon eon bfon a_o a_ob vdda vssa bootsw w=4u
 * DAC: Cs_o bottom plates. p side: vrefp (D=+1) PMOS, vrefn (D=-1) NMOS; n side opposite;
 * vcm (D=0) both sides on one bootstrap. 2 um PMOS / 1 um NMOS: R_on under 1 kOhm, tau < 0.3 ns.
-xdpo_h bsop shbo vrefp vdda sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+* The vrefp PMOS sit in an n-well of their own tied to vrefp (bulk = source): no body effect, and
+* with the well at vdda ngspice stopped at vrefp ('timestep too small') once the switch carried
+* no current (docs/failures/vrefp_timestep.md).
+xdpo_h bsop shbo vrefp vrefp sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xdpo_l bsop slo vrefn vssa sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xdno_h bson slbo vrefp vdda sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xdno_h bson slbo vrefp vrefp sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xdno_l bson sho vrefn vssa sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xdo_z vcm bsop bson szo szbo vdda vssa bootsw2 w=2u
 * x_o: odd top plates to OTA_o inputs (p-side caps to inn = sgon). Both sides sit at vcmi, so a
@@ -124,9 +127,9 @@ xsaen tne sa_e vcmi vssa sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd
 xafp outp bfep af_e af_eb vdda vssa bootsw w=4u
 xafn outn bfen af_e af_eb vdda vssa bootsw w=4u
 * DAC of Cs_e
-xdpe_h bsep shbe vrefp vdda sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xdpe_h bsep shbe vrefp vrefp sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xdpe_l bsep sle vrefn vssa sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xdne_h bsen slbe vrefp vdda sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xdne_h bsen slbe vrefp vrefp sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xdne_l bsen she vrefn vssa sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xde_z vcm bsep bsen sze szbe vdda vssa bootsw2 w=2u
 * OTA_e reset (full rate)

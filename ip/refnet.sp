@@ -9,9 +9,7 @@
 * Decoupling on cap_cmim (about 1.5 fF/um2):
 *  - vrefp, vrefn, vcm: none. They come from the bench through 10 Ohm, so the DAC's charge
 *    steps (4 units of 74 fF a side, six stages, about 2 pF at most) settle with a time constant
-*    near 20 ps, well inside the amplify phase. A 7.5 pF MIM decap there (the kit's cap_cmim has
-*    a 55 mOhm series resistance) made ngspice stop with 'timestep too small' at the DAC's
-*    switching in settle and convert runs (docs/failures/refnet_decap_timestep.md).
+*    near 20 ps, well inside the amplify phase (docs/failures/vrefp_timestep.md).
 *  - each tap: 20 x 20 um, about 0.6 pF: the comparators' kickback (a few fF of gate swing a
 *    strobe) against a tap resistance of at most 4 kOhm (t2): tau about 2.4 ns, settled well
 *    within the 100 ns between strobes of one comparator, and the step is under 1 mV.
