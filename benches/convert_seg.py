@@ -11,9 +11,9 @@ side, one ngspice thread each; the codes are read as in benches/convert_post.py 
 order, then SNDR and SFDR are taken of the whole record (meas/spectrum.py).
 
 Each segment's deck is benches/adc_harness.inc with the kit's header and the cells' netlist
-from signoff ($SIGNOFF_HEADER, $SIGNOFF_NETLIST). ngspice runs gear at reltol 1e-3 first; a
-segment that stops ('timestep too small') runs again at reltol 1e-4.
-Any ngspice failure left after that, a missing data file or a short record fails the bench
+from signoff ($SIGNOFF_HEADER, $SIGNOFF_NETLIST). ngspice runs gear at reltol 1e-3.
+Any ngspice failure (the first one stops the other segments), a missing data file or a short
+record fails the bench
 (non-zero exit). In this version the records run at the typical corner only; at any other
 corner the bench exits non-zero without simulating, and the rows that hold every corner stay
 open in signoff/pending.
@@ -25,6 +25,7 @@ import argparse
 import os
 import subprocess
 import sys
+import time
 
 import numpy as np
 
@@ -40,9 +41,10 @@ MODES = {
     "full": {"fs": 10e6, "tclk": 6.25e-9, "mode": "0", "warm": 14},
     "half": {"fs": 5e6, "tclk": 12.5e-9, "mode": "{vddd}", "warm": 15},
 }
-# ngspice's integration options, tried in order: gear at reltol 1e-3 first; a segment that stops
-# with 'timestep too small' is run again at reltol 1e-4 (slower).
-TRIES = ["method=gear reltol=1e-3", "method=gear reltol=1e-4"]
+# ngspice's integration options: gear at reltol 1e-3, every source ramped up over the first
+# 200 ns (ramptime). Some segments still stop with 'timestep too small' (open:
+# docs/failures/vrefp_timestep.md); a stopped segment fails the bench.
+TRIES = ["method=gear reltol=1e-3 ramptime=200n"]
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 SIGNALS = ["valid"] + [f"dout{i}" for i in range(8)]
 
@@ -145,18 +147,29 @@ def main():
         return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, env=env, stdout=log,
                                 stderr=subprocess.STDOUT), log
 
-    def failed(j, process, log):
-        rc = process.wait()
+    def stopped(j, log):
         log.close()
         text = open(os.path.join(folders[j], "run.log")).read()
-        return rc != 0 or "Error" in text or "too small" in text or "aborted" in text
+        return "Error" in text or "too small" in text or "aborted" in text
 
-    bad = list(range(a.segments))
+    # all segments side by side; the first one that fails stops the rest (no record can be read)
+    bad = []
     for options in TRIES:
-        runs = [(j, *start(j, options)) for j in bad]
-        bad = [j for j, process, log in runs if failed(j, process, log)]
+        runs = {j: start(j, options) for j in range(a.segments)}
+        while runs and not bad:
+            time.sleep(2)
+            for j, (process, log) in list(runs.items()):
+                if process.poll() is None:
+                    continue
+                del runs[j]
+                if process.returncode != 0 or stopped(j, log):
+                    bad.append(j)
+        for process, log in runs.values():
+            process.kill()
+            process.wait()
+            log.close()
         for j in bad:
-            print(f"convert_seg: segment {j} failed with {options}", file=sys.stderr)
+            print(f"convert_seg: segment {j} failed with {options}, see {folders[j]}/run.log", file=sys.stderr)
         if not bad:
             break
     if bad:

@@ -8,7 +8,7 @@ power: supply power of the whole converter at 10 MS/s and at 5 MS/s, one run
 * clock's sources are the bench's and are not counted.
 .param tclk=6.25n
 .include benches/adc_harness.inc
-.option method=gear reltol=1e-3
+.option method=gear reltol=1e-3 ramptime=200n
 vinp vinp_src 0 sin(0.6 0.15 4.765625Meg 0 0 0)
 vinn vinn_src 0 sin(0.6 -0.15 4.765625Meg 0 0 0)
 vmode mode 0 pwl(0 0 2.3u 0 2.3002u {vddd})

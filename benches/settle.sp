@@ -20,7 +20,7 @@ settle: first-pair residue against its settled value, full-scale steps, both mod
 .include benches/nextload.inc
 .include ip/stage_pair.sp
 .param tkf=6.25n tkh=12.5n wf=6 wh=3
-.option method=gear reltol=1e-3
+.option method=gear reltol=1e-3 ramptime=200n
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}

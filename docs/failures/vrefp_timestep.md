@@ -19,3 +19,16 @@ conducted with almost no voltage across it.
 Fix: the vrefp PMOS switches sit in an n-well tied to vrefp (ip/pair_core.sp). The reference
 decaps stay out of refnet: fed by the bench through 10 Ohm, the references settle the DAC's charge
 steps with a time constant near 20 ps without them (ip/refnet.sp).
+
+Later: with the well fix, settle still stopped at every corner (tt at 0.75 us, slow_cold at
+0.21 us, fast_hot at 1.15 us) and two of the four full-rate convert segments stopped about 110 ns
+into their power-up. Every one of these runs starts from all nodes at 0 V (uic: ngspice finds no
+DC operating point for the switched circuit). Ramping every source up over the first 200 ns
+(ngspice's ramptime option) did not move these stops (the same failing runs stopped at the same
+times); the benches keep it, and it changes nothing else once the ramp is over.
+
+Open: the cause is not found. The stops fall at switching events (an amplify line's rise, the
+sampling switches' opening) and move with any change of the circuit or the options, which points
+to a node whose Newton iteration is decided by a small conductance (vrefp behind the bench's
+10 Ohm, with no capacitance of its own now) rather than to one device. Settle, the convert records
+and the power run are listed in signoff/pending with this reason.

@@ -1,0 +1,21 @@
+# Run times (review R10)
+
+Measured on this project's 8-core machine, ngspice 45 with one thread a run, schematic netlists.
+Each line names the run; none of these is a CI run.
+
+| run | simulated | wall time | notes |
+|---|---|---|---|
+| short benches (stab, startup, startup_hold, noise, ota_margins, ron, decide, flash, logic) at one corner | - | 5 to 30 s each | `signoff sim ... --corner C` |
+| settle, one corner, both modes (two pairs; the real-time run and the 20-times-stretched run) | 1.42 us + 20.2 us | about 3 to 5 min when it finishes | it now stops with 'timestep too small' (signoff/pending) |
+| one pair (stage_pair, about 450 transistors) with its phases from pulse sources | 0.3 us | 45 to 110 s, with tmax 2 ns to 0.2 ns, reltol 1e-3 | 6 to 13 time points a ns |
+| whole converter with its logic (about 1,400 transistors), first run at tt, one ngspice run | 0.96 us before it stopped | 4.75 min | about 5 min a simulated us: a 128-sample record (14.3 us) would take over an hour in one run |
+| convert_full at tt in 4 segments side by side (benches/convert_seg.py), 47 conversions each | 4.7 us each | 31 min for the bench, 84 core-minutes, with about 10 runs sharing 8 cores | the run before the even-OTA polarity fix; two segments stopped early |
+
+Where CI's time goes: the convert records dominate, about 85 core-minutes for convert_full and
+about as much for convert_half at one corner. With the records run at tt only (the corners come
+with the next step), the whole `signoff run` is expected near 45 minutes of wall time on 8
+cores, over the 30-minute aim: the convert records alone take about 30 minutes of wall time.
+What would bring it back: a record with fewer conversions of warm-up (each segment spends 14 of
+its 47 conversions on power-up and pipeline fill, set by the logic's PON_CONV), two segments in
+place of four (less warm-up in all), and the corners' records as make targets outside CI with
+their results recorded. The whole .ci/run was not timed yet: see the closing lines of CI's log.
