@@ -11,9 +11,9 @@ side, one ngspice thread each; the codes are read as in benches/convert_post.py 
 order, then SNDR and SFDR are taken of the whole record (meas/spectrum.py).
 
 Each segment's deck is benches/adc_harness.inc with the kit's header and the cells' netlist
-from signoff ($SIGNOFF_HEADER, $SIGNOFF_NETLIST). ngspice runs gear at reltol 1e-3.
-Any ngspice failure (the first one stops the other segments), a missing data file or a short
-record fails the bench
+from signoff ($SIGNOFF_HEADER, $SIGNOFF_NETLIST). A segment that ngspice stops ('timestep too small') runs again with
+the next integration setting of TRIES; a segment that no setting finishes, a missing data file or
+a short record fails the bench
 (non-zero exit). In this version the records run at the typical corner only; at any other
 corner the bench exits non-zero without simulating, and the rows that hold every corner stay
 open in signoff/pending.
@@ -41,15 +41,16 @@ MODES = {
     "full": {"fs": 10e6, "tclk": 6.25e-9, "mode": "0", "warm": 14},
     "half": {"fs": 5e6, "tclk": 12.5e-9, "mode": "{vddd}", "warm": 15},
 }
-# ngspice's integration options: gear at reltol 1e-3, every source ramped up over the first
-# 200 ns (ramptime). Some segments still stop with 'timestep too small' (open:
-# docs/failures/vrefp_timestep.md); a stopped segment fails the bench.
-TRIES = ["method=gear reltol=1e-3 ramptime=200n"]
+# ngspice's integration settings, tried in order for each segment: (options, largest step).
+# Some runs stop with 'timestep too small' at a switching event, at points that move with any
+# change of circuit or settings (docs/failures/vrefp_timestep.md, cause open); a segment that
+# stops runs again with the next setting, and fails the bench only when none finishes.
+TRIES = [("method=gear reltol=1e-3 ramptime=200n", "2n")]
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 SIGNALS = ["valid"] + [f"dout{i}" for i in range(8)]
 
 
-def deck(mode, fin, phase_deg, tstop, header, netlist, options):
+def deck(mode, fin, phase_deg, tstop, header, netlist, options, tmax):
     m = MODES[mode]
     save = " ".join(f"v({s})" for s in SIGNALS)
     return f"""convert {mode} segment
@@ -64,7 +65,7 @@ vclk clks 0 pulse(0 {{vddd}} {{0.5*tclk}} 200p 200p {{0.5*tclk-200p}} {{tclk}})
 vmode mode 0 {m['mode']}
 .save {save}
 .control
-tran 0.2n {tstop:.6g} 0 2n uic
+tran 0.2n {tstop:.6g} 0 {tmax} uic
 set wr_singlescale
 set wr_vecnames
 wrdata convert.dat {save}
@@ -137,11 +138,12 @@ def main():
             f.write(harness)
         folders.append(folder)
 
-    def start(j, options):
+    def start(j, setting):
+        options, tmax = setting
         folder = folders[j]
         phase = segment_phase(fin, j, k, period)
         with open(os.path.join(folder, "run.sp"), "w") as f:
-            f.write(deck(a.mode, fin, phase, tstop, header, netlist, options))
+            f.write(deck(a.mode, fin, phase, tstop, header, netlist, options, tmax))
         env = dict(os.environ, SPICE_USERINIT_DIR=folder)
         log = open(os.path.join(folder, "run.log"), "w")
         return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, env=env, stdout=log,
@@ -152,27 +154,27 @@ def main():
         text = open(os.path.join(folders[j], "run.log")).read()
         return "Error" in text or "too small" in text or "aborted" in text
 
-    # all segments side by side; the first one that fails stops the rest (no record can be read)
-    bad = []
-    for options in TRIES:
-        runs = {j: start(j, options) for j in range(a.segments)}
-        while runs and not bad:
-            time.sleep(2)
-            for j, (process, log) in list(runs.items()):
-                if process.poll() is None:
-                    continue
-                del runs[j]
-                if process.returncode != 0 or stopped(j, log):
-                    bad.append(j)
-        for process, log in runs.values():
-            process.kill()
-            process.wait()
-            log.close()
-        for j in bad:
-            print(f"convert_seg: segment {j} failed with {options}, see {folders[j]}/run.log", file=sys.stderr)
-        if not bad:
-            break
-    if bad:
+    # every segment side by side, each through the settings in TRIES until one finishes
+    tried = {j: 0 for j in range(a.segments)}
+    runs = {j: start(j, TRIES[0]) for j in range(a.segments)}
+    failed = []
+    while runs:
+        time.sleep(2)
+        for j, (process, log) in list(runs.items()):
+            if process.poll() is None:
+                continue
+            del runs[j]
+            if process.returncode == 0 and not stopped(j, log):
+                continue
+            print(f"convert_seg: segment {j} stopped with {TRIES[tried[j]]}", file=sys.stderr)
+            tried[j] += 1
+            if tried[j] < len(TRIES):
+                runs[j] = start(j, TRIES[tried[j]])
+            else:
+                failed.append(j)
+    if failed:
+        for j in failed:
+            print(f"convert_seg: segment {j} failed with every setting, see {folders[j]}/run.log", file=sys.stderr)
         sys.exit(1)
     codes = []
     for folder in folders:

@@ -28,15 +28,15 @@ specification's (signoff/ossrac.limits.toml); the project's own rows are in sign
 
 | row | figure | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| convert_full_tt | SNDR, 10 MS/s, 128 samples at bin 61 (convert_full) | >= 45 dB | CF_TT | not run (pending) | not run (pending) |
-| convert_half_tt | SNDR, 5 MS/s, 64 samples at bin 29 (convert_half) | >= 45 dB | CH_TT | not run (pending) | not run (pending) |
+| convert_full_tt | SNDR, 10 MS/s, 128 samples at bin 61 (convert_full) | >= 45 dB | not measured: 2 of 4 record segments stop in ngspice (pending) | not run (pending) | not run (pending) |
+| convert_half_tt | SNDR, 5 MS/s, 64 samples at bin 29 (convert_half) | >= 45 dB | not measured: 1 of 4 record segments stops in ngspice (pending) | not run (pending) | not run (pending) |
 | ota_pm_full / ota_pm_half | OTA loop phase margin with stage loads (stab) | >= 60 deg | 109.3 / 109.3 | 78.6 / 78.6 | 98.7 / 98.7 |
 | cmfb_pm_full / cmfb_pm_half | CMFB loop phase margin (stab) | >= 50 deg | 144.3 / 141.6 | 102.6 / 102.6 | 142.3 / 139.3 |
-| settle_full | stage-1 residue error at the end of amplification, full-scale steps (settle) | <= 1 mV | SF_TT | SF_SC | SF_FH |
-| settle_half | first-pair residue error, amp1 and amp2 (settle) | <= 1 mV | SH_TT | SH_SC | SH_FH |
+| settle_full | stage-1 residue error at the end of amplification, full-scale steps (settle) | <= 1 mV | stops in ngspice (pending); 0.089 in an earlier finished run | stops in ngspice (pending) | stops in ngspice (pending) |
+| settle_half | first-pair residue error, amp1 and amp2 (settle) | <= 1 mV | stops in ngspice (pending); 3.4 in an earlier finished run | stops in ngspice (pending) | stops in ngspice (pending) |
 | noise | input-referred noise, an estimate from .noise (noise) | <= 0.3 LSB | 0.107 | 0.147 | 0.124 |
-| power_full | supply power at 10 MS/s (power) | <= 3.2 mW | PF_TT | - | - |
-| power_ratio | half-rate over full-rate power (power) | <= 0.6 | PR_TT | - | - |
+| power_full | supply power at 10 MS/s (power) | <= 3.2 mW | 1.076 (half rate 0.519) | - | - |
+| power_ratio | half-rate over full-rate power (power) | <= 0.6 | 0.483 | - | - |
 | startup | bias start-up from 0 V, 1 us ramp (startup) | <= 5 us | 1.00 | 1.07 | 0.98 |
 | startup_zero / startup_ramp | from the zero-current state / 10 ms ramp (startup_hold) | <= 5 us | 0.32 / 0 | 0.38 / 0 | 0.32 / 0 |
 | ota_headroom | smallest Vds - Vdsat at +-0.16 V outputs (ota_margins) | >= 0 mV | 43.4 | 11.8 | -90.5 (missed) |
@@ -46,6 +46,14 @@ specification's (signoff/ossrac.limits.toml); the project's own rows are in sign
 | logic_bench / logic_reset | failures, unknown outputs (logic, Icarus) | 0 | 0 / 0 | - | - |
 
 What is open, and why, is signoff/pending (CI prints it). Run times are in docs/runtime.md.
+
+State of the whole converter on transistors: it is built (ip/ossrac_adc.sp) and runs with its
+logic co-simulated through d_cosim, but ngspice stops ('timestep too small') in some of the
+record's segments, so no complete record has been read yet; the convert rows at tt are open.
+A full-rate run before the even-OTA polarity fix (docs/failures/even_ota_polarity.md) gave codes
+that followed the input in stages 1 and 2 only; two segments of the run after that fix reached
+their records' time spans before others stopped. The numerical stop is
+docs/failures/vrefp_timestep.md: its cause is not found yet.
 
 ## Commands
 
