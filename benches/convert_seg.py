@@ -45,7 +45,9 @@ MODES = {
 # Some runs stop with 'timestep too small' at a switching event, at points that move with any
 # change of circuit or settings (docs/failures/vrefp_timestep.md, cause open); a segment that
 # stops runs again with the next setting, and fails the bench only when none finishes.
-TRIES = [("method=gear reltol=1e-3 ramptime=200n", "2n")]
+TRIES = [("method=gear reltol=1e-3 ramptime=200n", "2n"),
+         ("method=gear reltol=1e-3 ramptime=200n", "0.5n"),
+         ("method=trap reltol=1e-3 ramptime=200n", "0.5n")]
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 SIGNALS = ["valid"] + [f"dout{i}" for i in range(8)]
 

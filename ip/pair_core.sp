@@ -24,9 +24,9 @@
 * vcmi (about 0.375 V, near the low rail) are plain NMOS; br, held closed for the whole half-rate
 * mode, is a wide transmission gate; the DAC's vrefp switches are PMOS, its vrefn switches NMOS.
 *
-* Wire loads (estimates, schematic): summing nodes 8 fF (short, shielded over the arrays),
-* bottom-plate nodes 6 fF, OTA outputs 15 fF (they run to the next stage), plus 0.5 fF per
-* unit of bottom plate to substrate (Metal5 over field, 49 um2).
+* Wire loads (estimates, schematic): summing nodes 8 fF (short, shielded over the arrays), the
+* odd top plates 4 fF more (behind x_o), bottom-plate nodes 8 fF (wire, and about 0.5 fF a unit
+* of bottom plate to substrate), OTA outputs 15 fF (they run to the next stage).
 .subckt pair_core inp inn eop eon outp outn
 + s_o s_ob sa_o sa_ob a_o a_ob rst_o rst_ob cm_o cm_ob
 + s_e s_eb sa_e sa_eb af_e af_eb rst_e rst_eb cm_e cm_eb rf_e rf_eb

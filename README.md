@@ -28,7 +28,7 @@ specification's (signoff/ossrac.limits.toml); the project's own rows are in sign
 
 | row | figure | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| convert_full_tt | SNDR, 10 MS/s, 128 samples at bin 61 (convert_full) | >= 45 dB | not measured: 2 of 4 record segments stop in ngspice (pending) | not run (pending) | not run (pending) |
+| convert_full_tt | SNDR, 10 MS/s, 128 samples at bin 61 (convert_full) | >= 45 dB | 48.94 (SFDR 58.96) | not run (pending) | not run (pending) |
 | convert_half_tt | SNDR, 5 MS/s, 64 samples at bin 29 (convert_half) | >= 45 dB | not measured: 1 of 4 record segments stops in ngspice (pending) | not run (pending) | not run (pending) |
 | ota_pm_full / ota_pm_half | OTA loop phase margin with stage loads (stab) | >= 60 deg | 109.3 / 109.3 | 78.6 / 78.6 | 98.7 / 98.7 |
 | cmfb_pm_full / cmfb_pm_half | CMFB loop phase margin (stab) | >= 50 deg | 144.3 / 141.6 | 102.6 / 102.6 | 142.3 / 139.3 |
@@ -47,13 +47,17 @@ specification's (signoff/ossrac.limits.toml); the project's own rows are in sign
 
 What is open, and why, is signoff/pending (CI prints it). Run times are in docs/runtime.md.
 
-State of the whole converter on transistors: it is built (ip/ossrac_adc.sp) and runs with its
-logic co-simulated through d_cosim, but ngspice stops ('timestep too small') in some of the
-record's segments, so no complete record has been read yet; the convert rows at tt are open.
-A full-rate run before the even-OTA polarity fix (docs/failures/even_ota_polarity.md) gave codes
-that followed the input in stages 1 and 2 only; two segments of the run after that fix reached
-their records' time spans before others stopped. The numerical stop is
-docs/failures/vrefp_timestep.md: its cause is not found yet.
+State of the whole converter on transistors: it converts at tt with its logic co-simulated
+through d_cosim. `signoff sim signoff/ossrac.toml convert_full --corner tt` (schematic) gave
+SNDR 48.94 dB and SFDR 58.96 dB over the 128-sample record; its spectrum, written by
+scripts/spectrum_plot.py from that run's codes (`make convert` makes it again):
+
+![full-rate spectrum at tt, transistors](docs/spectrum_full.png)
+
+ngspice stops ('timestep too small') in some runs of this circuit at points that move with any
+change of circuit or settings; the record's segments run again with other integration settings
+until one finishes (benches/convert_seg.py), and settle, which is one plain deck, stops at every
+corner (docs/failures/vrefp_timestep.md: the cause is not found yet).
 
 ## Commands
 

@@ -10,11 +10,15 @@ Each line names the run; none of these is a CI run.
 | one pair (stage_pair, about 450 transistors) with its phases from pulse sources | 0.3 us | 45 to 110 s, with tmax 2 ns to 0.2 ns, reltol 1e-3 | 6 to 13 time points a ns |
 | whole converter with its logic (about 1,400 transistors), first run at tt, one ngspice run | 0.96 us before it stopped | 4.75 min | about 5 min a simulated us: a 128-sample record (14.3 us) would take over an hour in one run |
 | convert_full at tt in 4 segments side by side (benches/convert_seg.py), 47 conversions each | 4.7 us each | 31 min for the bench, 84 core-minutes, with about 10 runs sharing 8 cores | the run before the even-OTA polarity fix; two segments stopped early |
+| one convert_full segment at tt after the fix, gear, reltol 1e-3, largest step 2 ns | 4.7 us | about 27 min with about 11 runs sharing 8 cores | finished; the other three segments of that run stopped |
+| convert_full at tt, after the fix, with each stopped segment run again (benches/convert_seg.py) | 4 x 4.7 us, three segments twice | 37 min for the bench, with 8 to 9 runs sharing 8 cores | finished: SNDR 48.94 dB, SFDR 58.96 dB |
+| power at tt (whole converter, full rate then half rate, one run) | 5.15 us | about 27 min with about 11 runs sharing 8 cores | finished: 1.076 mW, 0.519 mW, ratio 0.483 |
 
-Where CI's time goes: the convert records dominate, about 85 core-minutes for convert_full and
-about as much for convert_half at one corner. With the records run at tt only (the corners come
-with the next step), the whole `signoff run` is expected near 45 minutes of wall time on 8
-cores, over the 30-minute aim: the convert records alone take about 30 minutes of wall time.
+Where CI's time goes: the convert records and the power run dominate, each a whole-converter
+transient of about 25 to 30 minutes of wall time on its own core (the record's four segments
+run side by side), about 110 core-minutes for convert_full and about as much for convert_half at
+one corner. With the records run at tt only (the corners come with the next step), the whole
+`signoff run` is expected near 35 to 45 minutes of wall time on 8 cores, over the 30-minute aim.
 What would bring it back: a record with fewer conversions of warm-up (each segment spends 14 of
 its 47 conversions on power-up and pipeline fill, set by the logic's PON_CONV), two segments in
 place of four (less warm-up in all), and the corners' records as make targets outside CI with

@@ -32,3 +32,9 @@ sampling switches' opening) and move with any change of the circuit or the optio
 to a node whose Newton iteration is decided by a small conductance (vrefp behind the bench's
 10 Ohm, with no capacitance of its own now) rather than to one device. Settle, the convert records
 and the power run are listed in signoff/pending with this reason.
+
+Work-round in the convert bench (not a fix): benches/convert_seg.py runs a stopped segment again
+with the largest step cut from 2 ns to 0.5 ns, then with the trapezoidal method. In the
+convert_full run at tt (schematic) three of the four segments stopped with the first setting and
+all three finished with the second; the record gave SNDR 48.94 dB. settle is one plain deck with
+two long runs and has no such second try: it stays open.
