@@ -29,7 +29,7 @@ specification's (signoff/ossrac.limits.toml); the project's own rows are in sign
 | row | figure | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
 | convert_full_tt | SNDR, 10 MS/s, 128 samples at bin 61 (convert_full) | >= 45 dB | 48.94 (SFDR 58.96) | not run (pending) | not run (pending) |
-| convert_half_tt | SNDR, 5 MS/s, 64 samples at bin 29 (convert_half) | >= 45 dB | not measured: 1 of 4 record segments stops in ngspice (pending) | not run (pending) | not run (pending) |
+| convert_half_tt | SNDR, 5 MS/s, 64 samples at bin 29 (convert_half) | >= 45 dB | 49.54 (SFDR 58.39) | not run (pending) | not run (pending) |
 | ota_pm_full / ota_pm_half | OTA loop phase margin with stage loads (stab) | >= 60 deg | 109.3 / 109.3 | 78.6 / 78.6 | 98.7 / 98.7 |
 | cmfb_pm_full / cmfb_pm_half | CMFB loop phase margin (stab) | >= 50 deg | 144.3 / 141.6 | 102.6 / 102.6 | 142.3 / 139.3 |
 | settle_full | stage-1 residue error at the end of amplification, full-scale steps (settle) | <= 1 mV | stops in ngspice (pending); 0.089 in an earlier finished run | stops in ngspice (pending) | stops in ngspice (pending) |
@@ -49,7 +49,9 @@ What is open, and why, is signoff/pending (CI prints it). Run times are in docs/
 
 State of the whole converter on transistors: it converts at tt with its logic co-simulated
 through d_cosim. `signoff sim signoff/ossrac.toml convert_full --corner tt` (schematic) gave
-SNDR 48.94 dB and SFDR 58.96 dB over the 128-sample record; its spectrum, written by
+SNDR 48.94 dB and SFDR 58.96 dB over the 128-sample record, and convert_half (5 MS/s, the even
+OTAs off, each pair cyclic on its odd OTA) SNDR 49.54 dB and SFDR 58.39 dB over 64 samples. The
+full-rate spectrum, written by
 scripts/spectrum_plot.py from that run's codes (`make convert` makes it again):
 
 ![full-rate spectrum at tt, transistors](docs/spectrum_full.png)
