@@ -7,7 +7,7 @@ conversions (each stage resets every conversion; bias and CMFB are steady), so t
 into S segments of K = count/S samples. Segment j is its own run from power-on (every node at
 0 V, supplies up), with the input sine advanced in phase by 360 fin j K T degrees, so that the
 i-th valid code of segment j is sample j K + i of the one coherent record. The runs go side by
-side, one ngspice thread each; the codes are read as in benches/convert_post.py and joined in
+side, one ngspice thread each; the codes are read by meas/codes.py and joined in
 order, then SNDR and SFDR are taken of the whole record (meas/spectrum.py).
 
 Each segment's deck is benches/adc_harness.inc with the kit's header and the cells' netlist
