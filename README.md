@@ -82,7 +82,7 @@ all of its own set-up (`scripts/setup.sh` installs the Debian and Python package
 |---|---|
 | ip/ | one hand-written SPICE subcircuit a block (sizes justified beside the devices) |
 | rtl/ | the control logic (SystemVerilog) and its d_cosim wrapper |
-| benches/ | plain ngspice decks, one a figure set; `convert_post.py` turns the converter's codes into SNDR/SFDR |
+| benches/ | plain ngspice decks, one a figure set; `convert_seg.py` runs the convert records in segments and turns their codes into SNDR/SFDR |
 | meas/ | measurement code (code reader, spectrum), tested by tests/ |
 | tests/ | pytest tests, the logic's Icarus benches (tests/logic), planted faults (tests/faults) |
 | signoff/ | the sign-off configuration, the locked limits' copy, and the pending list |
