@@ -9,6 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 .PHONY: setup convert test pytest signoff clean
 
 -include mk/logic.mk
+-include mk/layout.mk
 
 setup:
 	bash scripts/setup.sh
