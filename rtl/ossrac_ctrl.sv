@@ -14,19 +14,29 @@
 //   full: s_o A, a_o B, s_e B, a_e A (every pair).
 //   half: the odd sample slot is S0, S2, S1 for pairs 1, 2, 3; amp1 (a_o) is the next slot,
 //         phase 3 (a_e = x_e = f_e, the even caps on OTA_o) the one after; s_e = amp1.
-//   rst_o: s_o, and at half rate the gap tick between amp1 and phase 3 (review R1).
-//   cm_o : a_o, and phase 3 at half rate (OTA_o amplifying).
-//   rst_e, cm_e, af_e: s_e, a_e, a_e at full rate; low at half rate. rf_e: rst_e at full rate,
-//         high at half rate. x_o: high, except low in phase 3 at half rate. x_e, f_e: phase 3
-//         (half rate only). br: high at half rate.
+//   rst_o: from the odd sample slot's start until amp1 starts (the gap tick included), and at
+//         half rate the gap tick between amp1 and phase 3 (review R1): no OTA is left open loop
+//         without reset in the tick before an amplify phase (review R18). Full rate [1,9).
+//   cm_o : the CMFB's share phase: inside each amplify slot of OTA_o, one tick clear of rst_o
+//         (rst_o is the CMFB's refresh phase, ph_r), so refresh and share never meet on an
+//         edge (break before make): full rate [10,16); half rate amp1 [lo+1, hi-1) and phase
+//         3 [lo+1, hi). The sense caps hold the CM loop closed all the time; share only
+//         tops up their charge, so a shorter share costs nothing.
+//   rst_e: full rate from s_e's start until a_e starts, tick 0 included: [9,1) (R18); low at
+//         half rate. rf_e = rst_e at full rate, high at half rate. cm_e: full rate [2,8), low
+//         at half rate. af_e = a_e at full rate, low at half rate.
+//   x_o: high, except at half rate from the gap tick before phase 3 to one tick after it, so
+//         x_o opens a tick before x_e closes and closes a tick after x_e opens (the odd and
+//         the even caps never share the summing node). x_e, f_e: phase 3 (half rate only).
+//         br: high at half rate.
 //   Strobes: st_o (st_e) rises with sa_o's (sa_e's) fall and stays high to the end of that
 //         stage's amplify slot, so the comparator's decision is still held at the amplify
 //         line's rise, where subadc15 latches it; it falls with the amplify line.
 //   st_f: flash strobe, high [7,11) at full rate and [5,9) at half rate (the flash latches at
 //         the rise and holds f until the next rise).
-//   pdb_e: even OTAs on. High at full rate, low at half rate; it rises as soon as the
-//         (synchronised) mode input asks for full rate, up to one conversion before the change,
-//         and falls only at the change to half rate.
+//   pdb_e: even OTAs on. High at full rate, low at half rate; it changes at the conversion
+//         boundary where the mode changes, the edge at which br opens or closes, so a waking
+//         even OTA never pulls on the pair output through a closed br (review R12).
 // Never overlapping: a_o with a_e or x_e (ticks 0 and 8 at full rate, the gap ticks at half
 // rate); a sampling line with the amplify line of the same caps; rst_o with cm_o; x_o with x_e.
 //
@@ -137,15 +147,15 @@ module ossrac_ctrl #(
             l[S_O]   = win(t, 1, 8);
             l[SA_O]  = win(t, 1, 7);
             l[A_O]   = win(t, 9, 16);
-            l[RST_O] = l[S_O];
-            l[CM_O]  = l[A_O];
+            l[RST_O] = win(t, 1, 9);       // sampling and the gap tick before amp (R18)
+            l[CM_O]  = win(t, 10, 16);     // share, a tick clear of rst_o
             l[ST_O]  = win(t, 7, 16);      // sa_o's fall to a_o's fall
             l[S_E]   = win(t, 9, 16);
             l[SA_E]  = win(t, 9, 15);
             l[A_E]   = win(t, 1, 8);
             l[AF_E]  = l[A_E];
-            l[RST_E] = l[S_E];
-            l[CM_E]  = l[A_E];
+            l[RST_E] = win(t, 9, 1);       // sampling and the gap tick 0 before amp (R18)
+            l[CM_E]  = win(t, 2, 8);       // share, a tick clear of rst_e (= rf_e)
             l[RF_E]  = l[RST_E];
             l[ST_E]  = win(t, 15, 8);      // sa_e's fall to a_e's fall (across the wrap)
             l[X_O]   = 1'b1;
@@ -156,14 +166,17 @@ module ossrac_ctrl #(
             l[S_O]   = win(t, hs_lo(j0), hs_hi(j0));
             l[SA_O]  = win(t, hs_lo(j0), hs_sa(j0));
             l[A_O]   = win(t, hs_lo(j1), hs_hi(j1));
-            l[RST_O] = l[S_O] | win(t, hs_hi(j1) % 16, hs_lo(j2));   // + the gap tick (R1)
+            // sampling up to amp1's start, and the gap tick before phase 3 (R1, R18)
+            l[RST_O] = win(t, hs_lo(j0), hs_lo(j1)) | win(t, hs_hi(j1) % 16, hs_lo(j2));
             l[S_E]   = l[A_O];
             l[SA_E]  = win(t, hs_lo(j1), hs_sa(j1));
             l[A_E]   = win(t, hs_lo(j2), hs_hi(j2));
             l[X_E]   = l[A_E];
             l[F_E]   = l[A_E];
-            l[X_O]   = ~l[A_E];
-            l[CM_O]  = l[A_O] | l[A_E];
+            // x_o: open from the gap tick before phase 3 to a tick after it (break before make)
+            l[X_O]   = ~win(t, hs_lo(j2) - 1, (hs_hi(j2) + 1) % 16);
+            // share: a tick clear of rst_o on both sides
+            l[CM_O]  = win(t, hs_lo(j1) + 1, hs_hi(j1) - 1) | win(t, hs_lo(j2) + 1, hs_hi(j2));
             l[ST_O]  = win(t, hs_sa(j0) % 16, hs_hi(j1));
             l[ST_E]  = win(t, hs_sa(j1) % 16, hs_hi(j2));
             l[RF_E]  = 1'b1;
@@ -208,7 +221,9 @@ module ossrac_ctrl #(
         if (!rst_n) begin
             {s_o, sa_o, a_o, rst_o, cm_o, st_o}                    <= '0;
             // the lines of tick 0 at full rate, so the first edge makes no strobe rise
-            {s_e, sa_e, a_e, af_e, rst_e, cm_e, rf_e}               <= '0;
+            {s_e, sa_e, a_e, af_e, cm_e}                            <= '0;
+            rst_e <= 3'b111;             // tick 0 at full rate: the even OTAs held in reset
+            rf_e  <= 3'b111;
             {x_e, f_e, br}                                          <= '0;
             st_e  <= 3'b111;
             x_o   <= 3'b111;
@@ -235,8 +250,8 @@ module ossrac_ctrl #(
                 f_e[k]   <= ln_n[k][F_E];
                 br[k]    <= ln_n[k][BR];
             end
-            // even OTAs: off only when both the mode in force and the request are half rate
-            pdb_e <= ~(mode_n & mode_req);
+            // even OTAs: on at full rate, changing with br at the mode boundary (R12)
+            pdb_e <= ~mode_n;
             st_f  <= mode_n ? win(tick_n, 5, 9) : win(tick_n, 7, 11);
         end
     end

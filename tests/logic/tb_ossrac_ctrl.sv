@@ -49,7 +49,7 @@ module tb_ossrac_ctrl;
     always #(tclk / 2.0) clk = ~clk;
 
     // ------------------------------------------------------------------ failure bookkeeping
-    localparam int NR = 24;
+    localparam int NR = 26;
     int rule_cnt [NR];
     int failures = 0;
     function automatic string rule_name(input int r);
@@ -76,6 +76,9 @@ module tb_ossrac_ctrl;
             19: return "sa fell while s low";
             20: return "unknown output";
             21: return "flash strobe while pair 3 not driving";
+            22: return "amplify line rose without the OTA's reset in the tick before (R18)";
+            23: return "break before make: x_o and x_e, or CMFB refresh and share, meet on an edge";
+            24: return "pdb_e high while br closed (R12)";
             default: return "other";
         endcase
     endfunction
@@ -177,6 +180,23 @@ module tb_ossrac_ctrl;
                 fail(3, $sformatf("pair %0d", k + 1));
             if ((rst_o[k] && cm_o[k]) || (rf_e[k] && cm_e[k])) fail(4, $sformatf("pair %0d", k + 1));
             if (x_o[k] && x_e[k]) fail(5, $sformatf("pair %0d", k + 1));
+            // R18: each OTA held in reset through the tick before its amplify phase (not at a
+            // mode change, where the phase set jumps and the data is discarded)
+            if (br[k] === p_br[k]) begin
+                if (!p_a_o[k] && a_o[k] && !p_rst_o[k]) fail(22, $sformatf("pair %0d a_o", k + 1));
+                if (!half && !p_a_e[k] && a_e[k] && !p_rst_e[k]) fail(22, $sformatf("pair %0d a_e", k + 1));
+                if (half && !p_x_e[k] && x_e[k] && !p_rst_o[k]) fail(22, $sformatf("pair %0d phase 3", k + 1));
+                // break before make: x_o open a tick before x_e closes and until a tick after it
+                // opens; a CMFB's share never starts on the edge its refresh ends, nor the reverse
+                if ((!p_x_e[k] && x_e[k] && p_x_o[k]) || (p_x_e[k] && !x_e[k] && x_o[k]))
+                    fail(23, $sformatf("pair %0d x_o/x_e", k + 1));
+                if ((p_rst_o[k] && !rst_o[k] && !p_cm_o[k] && cm_o[k])
+                    || (p_cm_o[k] && !cm_o[k] && !p_rst_o[k] && rst_o[k])
+                    || (p_rf_e[k] && !rf_e[k] && !p_cm_e[k] && cm_e[k])
+                    || (p_cm_e[k] && !cm_e[k] && !p_rf_e[k] && rf_e[k]))
+                    fail(23, $sformatf("pair %0d cmfb", k + 1));
+            end
+            if (pdb_e && br[k]) fail(24, $sformatf("pair %0d", k + 1));
             if (!half) begin
                 if (!x_o[k] || x_e[k] || f_e[k] || br[k] || !pdb_e || rf_e[k] !== rst_e[k]
                     || af_e[k] !== a_e[k])
@@ -196,15 +216,17 @@ module tb_ossrac_ctrl;
             if ((!p_a_o[k] && a_o[k] && !st_o[k]) || (!p_a_e[k] && a_e[k] && !st_e[k]))
                 fail(10, $sformatf("pair %0d", k + 1));
             // amplify configurations
-            if (a_o[k] && !(x_o[k] && !x_e[k] && !rst_o[k] && cm_o[k] && !s_o[k] && !sa_o[k]))
+            // (the CMFB's share phase lies inside the amplify slots, a tick clear of reset)
+            if (a_o[k] && !(x_o[k] && !x_e[k] && !rst_o[k] && !s_o[k] && !sa_o[k]))
                 fail(11, $sformatf("pair %0d odd", k + 1));
             if (a_e[k]) begin
-                if (!half && !(af_e[k] && !rst_e[k] && cm_e[k] && !x_e[k] && !f_e[k] && pdb_e))
+                if (!half && !(af_e[k] && !rst_e[k] && !x_e[k] && !f_e[k] && pdb_e))
                     fail(11, $sformatf("pair %0d even full", k + 1));
-                if (half && !(x_e[k] && f_e[k] && !x_o[k] && !a_o[k] && !rst_o[k] && cm_o[k]
-                              && br[k]))
+                if (half && !(x_e[k] && f_e[k] && !x_o[k] && !a_o[k] && !rst_o[k] && br[k]))
                     fail(11, $sformatf("pair %0d even half", k + 1));
             end
+            if ((cm_o[k] && !(a_o[k] || (half && a_e[k]))) || (cm_e[k] && !(a_e[k] && !half)))
+                fail(11, $sformatf("pair %0d share outside amplify", k + 1));
         end
 
         // --- sampling at sa's fall (from the state of the tick that just ended) ------------
