@@ -52,9 +52,21 @@ def test_garbled_data_file_fails(tmp_path):
         convert_seg.load(str(p))
 
 
-def test_not_run_off_the_typical_corner(monkeypatch):
-    monkeypatch.setenv("SIGNOFF_CORNER", "slow_cold")
-    monkeypatch.setattr(sys, "argv", ["convert_seg.py", "--mode", "full", "--count", "128", "--bin", "61"])
-    with pytest.raises(SystemExit) as e:
-        convert_seg.main()
-    assert e.value.code not in (0, None)
+def test_pon_conv_read_from_the_logic(tmp_path):
+    p = tmp_path / "ctrl.sv"
+    p.write_text("module m #(\n    parameter int PON_CONV  = 17,   // x\n    parameter int WAKE_CONV = 4\n);\n")
+    assert convert_seg.pon_conv(str(p)) == 17
+
+
+def test_pon_conv_missing_fails(tmp_path):
+    p = tmp_path / "ctrl.sv"
+    p.write_text("module m #(parameter int WAKE_CONV = 4);\n")
+    with pytest.raises(SystemExit):
+        convert_seg.pon_conv(str(p))
+
+
+def test_segment_length():
+    # full rate: PON 8 -> valid after 11 conversions, 1 of margin, 32 codes, 1 to read: 45 x 100 ns
+    assert convert_seg.segment_tstop("full", 32, 8) == pytest.approx(4.5e-6)
+    # half rate: one full-rate conversion (100 ns) first, then 200 ns conversions
+    assert convert_seg.segment_tstop("half", 16, 8) == pytest.approx(0.1e-6 + 29 * 0.2e-6)

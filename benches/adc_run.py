@@ -1,0 +1,132 @@
+"""Runs of the whole converter (benches/adc_harness.inc) for the command benches convert_seg.py,
+power.py and modes.py: each run is one plain ngspice deck in a folder of its own, with the kit's
+header and the cells' netlist from signoff ($SIGNOFF_HEADER, $SIGNOFF_NETLIST), and the runs of
+one bench go side by side, one ngspice thread each.
+
+One integration setting for every run (no retries): gear, reltol 1e-3, the sources ramped over
+the first 200 ns, KLU, largest step 2 ns; ngspice's default trtol of 7 is kept with the logic's
+XSPICE devices in the circuit (`set xtrtol=7`; docs/runtime.md gives the records run both ways).
+A run that ngspice stops, or that ends without its data file, fails the bench.
+"""
+import os
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+OPTIONS = "method=gear reltol=1e-3 ramptime=200n klu"
+TMAX = "2n"
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+# ngspice prints these when it gives up on a run
+STOPS = ("timestep too small", "Error", "aborted", "doAnalyses: ")
+
+
+def env_paths():
+    """The signoff run's folder, header and cells' netlist, and the logic high level (vddd)."""
+    out = os.environ.get("SIGNOFF_DIR") or sys.exit("adc_run: SIGNOFF_DIR is not set")
+    header = os.environ.get("SIGNOFF_HEADER") or sys.exit("adc_run: SIGNOFF_HEADER is not set")
+    netlist = os.environ.get("SIGNOFF_NETLIST") or sys.exit("adc_run: SIGNOFF_NETLIST is not set")
+    vdd = os.environ.get("SIGNOFF_VDDD") or os.environ.get("SIGNOFF_VDD") or sys.exit(
+        "adc_run: neither SIGNOFF_VDDD nor SIGNOFF_VDD is set")
+    return out, header, netlist, float(vdd)
+
+
+def deck(title, header, netlist, tclk, body, tstop, save, data):
+    """A deck of the whole converter: `body` holds the input, clock and mode sources (nodes
+    vinp_src, vinn_src, clks, mode); `save` the vectors written to the file `data`."""
+    return f"""{title}
+.include {header}
+.include {netlist}
+.param tclk={tclk}
+.include harness.inc
+.option {OPTIONS}
+{body}
+.save {" ".join(save)}
+.control
+tran 0.2n {tstop:.6g} 0 {TMAX} uic
+rusage totcputime
+set wr_singlescale
+set wr_vecnames
+wrdata {data} {" ".join(save)}
+.endc
+.end
+"""
+
+
+def prepare(folder, text):
+    """Writes the deck, the harness (with the logic's Icarus build under the project's root)
+    and the .spiceinit of one run."""
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(ROOT, "benches", "adc_harness.inc")) as f:
+        harness = f.read().replace("$ROOT", ROOT)
+    with open(os.path.join(folder, "harness.inc"), "w") as f:
+        f.write(harness)
+    with open(os.path.join(folder, "run.sp"), "w") as f:
+        f.write(text)
+    kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set xtrtol=7",
+             f"setcs sourcepath = ( $sourcepath '{ROOT}' )"]
+    lines += [f"osdi {os.path.join(kit, f)}" for f in OSDI]
+    with open(os.path.join(folder, ".spiceinit"), "w") as f:
+        f.write("\n".join(lines) + "\n")
+
+
+def stopped(log_text):
+    """The reason ngspice gave for stopping a run, or None for a run that finished."""
+    for line in log_text.splitlines():
+        if any(s in line for s in STOPS):
+            return line.strip()
+    return None
+
+
+def run_all(folders, data):
+    """Runs every folder's deck side by side; returns the CPU seconds each reported. Exits
+    non-zero if any run stopped or left no data file named `data`."""
+    runs = []
+    for folder in folders:
+        env = dict(os.environ, SPICE_USERINIT_DIR=folder)
+        log = open(os.path.join(folder, "run.log"), "w")
+        runs.append((folder, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, env=env,
+                                                   stdout=log, stderr=subprocess.STDOUT)))
+    failed = []
+    cpu = []
+    for folder, log, process in runs:
+        process.wait()
+        log.close()
+        text = open(os.path.join(folder, "run.log"), errors="replace").read()
+        why = stopped(text)
+        if process.returncode != 0 or why or not os.path.exists(os.path.join(folder, data)):
+            failed.append(f"{folder}: exit {process.returncode}, {why or 'no data file'}")
+        cpu.append(cpu_seconds(text))
+    if failed:
+        for line in failed:
+            print(f"adc_run: run failed: {line} (see its run.log)", file=sys.stderr)
+        sys.exit(1)
+    return cpu
+
+
+def cpu_seconds(log_text):
+    """ngspice's 'Total CPU time (seconds) = N' of a run, or nan if it printed none."""
+    for line in log_text.splitlines():
+        if line.strip().startswith("Total CPU time"):
+            try:
+                return float(line.split("=")[1].split()[0])
+            except (IndexError, ValueError):
+                return float("nan")
+    return float("nan")
+
+
+def load(path, names):
+    """Columns of a wrdata file (single scale, vector names on the first line) by name:
+    returns time and a dict name -> column. A name not found exactly once fails."""
+    with open(path) as f:
+        head = f.readline().split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    cols = {}
+    for name in names:
+        hits = [i for i, h in enumerate(head) if h.lower() == name.lower()]
+        if len(hits) != 1:
+            raise SystemExit(f"adc_run: column {name} not found once in {path}")
+        cols[name] = data[:, hits[0]]
+    return data[:, 0], cols

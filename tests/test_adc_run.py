@@ -1,0 +1,37 @@
+"""Known answers for the run helper of the whole-converter benches (benches/adc_run.py)."""
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+import adc_run  # noqa: E402
+
+
+def test_a_finished_run_is_not_stopped():
+    log = "Circuit: convert\nNo. of Data Rows : 12000\nTotal CPU time (seconds) = 812.250\n"
+    assert adc_run.stopped(log) is None
+    assert adc_run.cpu_seconds(log) == pytest.approx(812.25)
+
+
+def test_timestep_stop_is_found():
+    log = "Warning: x\ntran simulation(s) aborted\nError: Timestep too small; time = 1.5e-07\n"
+    assert adc_run.stopped(log) is not None
+
+
+def test_missing_cpu_time_is_nan():
+    assert adc_run.cpu_seconds("Circuit: x\n") != adc_run.cpu_seconds("Circuit: x\n")
+
+
+def test_data_columns_by_name(tmp_path):
+    p = tmp_path / "d.dat"
+    p.write_text("time v(a) v(b)\n0 1 2\n1e-9 3 4\n")
+    t, c = adc_run.load(str(p), ["v(b)", "v(a)"])
+    assert list(t) == [0, 1e-9] and list(c["v(a)"]) == [1, 3] and list(c["v(b)"]) == [2, 4]
+
+
+def test_missing_column_fails(tmp_path):
+    p = tmp_path / "d.dat"
+    p.write_text("time v(a)\n0 1\n")
+    with pytest.raises(SystemExit):
+        adc_run.load(str(p), ["v(b)"])

@@ -63,22 +63,23 @@ Per pair k = 1, 2, 3 (in the logic's output vector in this order, 18 lines a pai
 | s_o | odd caps' bottom plates sample the pair input |
 | sa_o | odd caps' top plates to vcmi (advanced sample: falls one tick before s_o) |
 | a_o | odd caps amplify on OTA_o (DAC switches of Cs_o, Cf_o bottom to OTA_o output) |
-| rst_o | OTA_o outputs shorted (and its CMFB refresh): sampling phase, and the gap tick between amp1 and amp2 at half rate [R1] |
-| cm_o | OTA_o's CMFB share phase (OTA_o amplifying) |
+| rst_o | OTA_o outputs shorted (and its CMFB refresh): from the odd sampling slot's start until amp1 starts (the gap tick included), and the gap tick between amp1 and phase 3 at half rate, so no OTA is open loop without reset in the tick before an amplify phase [R1, R18] |
+| cm_o | OTA_o's CMFB share phase: inside OTA_o's amplify slots, a tick clear of rst_o (refresh and share never meet on an edge) |
 | st_o | odd sub-ADC strobe (rises with sa_o's fall) |
 | s_e | even caps' bottom plates sample OTA_o's output |
 | sa_e | even caps' top plates to vcmi (advanced) |
 | a_e | even caps amplify (DAC switches of Cs_e), on whichever OTA |
 | af_e | Cf_e bottom to the pair output node: a_e at full rate, low at half rate, where f_e closes the loop at OTA_o [R2] |
-| rst_e | OTA_e outputs shorted: its sampling phase at full rate; low at half rate (the pair output is then driven by OTA_o through br) |
-| cm_e | OTA_e's CMFB share phase (full rate only) |
+| rst_e | OTA_e outputs shorted: its sampling slot and the gap tick before a_e at full rate, [9,1) [R18]; low at half rate (the pair output is then driven by OTA_o through br) |
+| cm_e | OTA_e's CMFB share phase, [2,8) at full rate, a tick clear of rf_e; low at half rate |
 | rf_e | OTA_e's CMFB refresh: rst_e at full rate, held high at half rate, so the refresh keeps running while OTA_e is off |
 | st_e | even sub-ADC strobe |
-| x_o | odd top plates to OTA_o input: closed at full rate, open in phase 3 at half rate [R8] |
+| x_o | odd top plates to OTA_o input: closed at full rate; at half rate open from the gap tick before phase 3 to a tick after it, so it opens a tick before x_e closes and closes a tick after x_e opens [R8] |
 | x_e | even summing node to OTA_o input: closed in phase 3 at half rate |
 | f_e | Cf_e bottom to OTA_o output: closed in phase 3 at half rate [R2] |
 | br | OTA_o output to the pair output node: closed at half rate |
-Then globally: pdb_e (even OTAs and their bias on; low at half rate) and st_f (flash strobe).
+Then globally: pdb_e (even OTAs and their bias on; low at half rate; it changes at the conversion
+boundary where the mode changes, the edge at which br opens or closes [R12]) and st_f (flash strobe).
 The odd CMFB's refresh is rst_o. cm_o, cm_e, rf_e and af_e are lines the plan's list did not have:
 the CMFB needs its share phase, the even CMFB must keep refreshing while its OTA is off, and the
 Cf_e-to-output switch must be open in phase 3 (else the loop closes behind br, R2).
