@@ -55,11 +55,23 @@ wrdata {data} {" ".join(save)}
 
 
 def prepare(folder, text):
-    """Writes the deck, the harness (with the logic's Icarus build under the project's root)
-    and the .spiceinit of one run."""
+    """Writes the deck, the harness (with a link to the logic's Icarus build) and the
+    .spiceinit of one run."""
     os.makedirs(folder, exist_ok=True)
+    # the logic's build is linked into the run folder and named there without a path: ngspice
+    # lowers the case of a deck's text, so an absolute path with capitals would not be found
+    vvp = os.path.join(ROOT, "build", "logic", "ossrac_cosim.vvp")
+    if not os.path.exists(vvp):
+        raise SystemExit(f"adc_run: {vvp} is missing (make cosim)")
+    link = os.path.join(folder, "ossrac_cosim.vvp")
+    if os.path.lexists(link):
+        os.remove(link)
+    os.symlink(vvp, link)
     with open(os.path.join(ROOT, "benches", "adc_harness.inc")) as f:
-        harness = f.read().replace("$ROOT", ROOT)
+        harness = f.read()
+    if "$ROOT/build/logic/ossrac_cosim.vvp" not in harness:
+        raise SystemExit("adc_run: the harness does not name $ROOT/build/logic/ossrac_cosim.vvp")
+    harness = harness.replace("$ROOT/build/logic/ossrac_cosim.vvp", "ossrac_cosim.vvp")
     with open(os.path.join(folder, "harness.inc"), "w") as f:
         f.write(harness)
     with open(os.path.join(folder, "run.sp"), "w") as f:
