@@ -10,6 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 -include mk/logic.mk
 -include mk/layout.mk
+-include mk/crossings.mk
 
 setup:
 	bash scripts/setup.sh
