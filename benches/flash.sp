@@ -1,7 +1,11 @@
 flash: back-end 2-bit flash, thermometer errors and energy a conversion
 * flash2 on the refnet ladder (thresholds -160, 0, +160 mV differential), strobed by a drv
 * buffer fed by 100 ps logic edges, once every 100 ns (high [7, 8) ticks of 6.25 ns). The
-* residue comes through 1 kOhm a side onto 0.6 pF at CM 0.60 V (the OTA's output CM) and is
+* residue comes through 1 kOhm a side onto 0.6 pF at the CM the six-stage chain gives its last
+* stage at this corner (review R13; the flash's thresholds move 1.3 to 2 times any CM difference),
+* chosen by the corner's vdd: vcmi = 0.6 V + the stage-6 CM offset of benches/chain_cm.sp. Not
+* yet taken from the chain: its run stops with 'timestep too small' (docs/failures/
+* chain_cm_timestep.md), so the offsets below are 0 mV at every corner for now. The residue is
 * stepped 5 mV above and below each threshold, one value a conversion:
 *   vid = -165, -155, -5, +5, +155, +165 mV  ->  f2 f1 f0 = 000, 001, 001, 011, 011, 111
 * Figures (schematic):
@@ -17,7 +21,7 @@ rrp vrp0 vrefp 10
 rrn vrn0 vrefn 10
 rcm vcm0 vcm 10
 xref vrefp vrefn vcm t0 t1 t2 t3 t4 0 refnet
-.param vcmi=0.6
+.param vcmi={vdd < 1.17 ? 0.6+0.0 : (vdd > 1.23 ? 0.6+0.0 : 0.6+0.0)}
 .param v0=-0.165 v1=-0.155 v2=-0.005 v3=0.005 v4=0.155 v5=0.165
 vsp sp 0 pwl(0 {vcmi+v0/2} 102n {vcmi+v0/2} 102.5n {vcmi+v1/2} 202n {vcmi+v1/2} 202.5n {vcmi+v2/2}
 + 302n {vcmi+v2/2} 302.5n {vcmi+v3/2} 402n {vcmi+v3/2} 402.5n {vcmi+v4/2} 502n {vcmi+v4/2} 502.5n {vcmi+v5/2})

@@ -4,18 +4,26 @@
 * (differential +-0.32 V). Prints the smallest Vds - Vdsat (PSP's vdss) over the OTA's devices as
 * margin_min_mv, each op point's as margin_mv_out+-0.32, and the device that sets it.
 * Devices judged: the signal path (input pair, cascodes, boosters and their loads, PMOS cascodes
-* and loads) and the bias replicas; the power-down switches (linear region by design, 3 to 20 mV
-* across them) and the power-down pull-ups (off) are not.
+* and loads), the bias replicas (vcmi, the vbcm replica with its booster, the vbcm error amp, the
+* vbpc diode); the power-down switches (linear region by design, 3 to 20 mV across them) and
+* the power-down pull-ups and hold (off) are not.
 * The op is set by a bench servo only: the summing-node CM is vcmi (as sampled), the input
 * difference is servoed (loop gain about 1e3 x A0, bounded to +-50 mV so that the op cannot settle
 * in a railed state) until the output difference is the target, and cmc is the SC CMFB's steady
-* state vbcm + (output CM - vcm). The bias current comes from bias_gen.
+* state vbcm + (output CM - vcmo), where vcmo is the output CM the six-stage chain really gives
+* at this corner (review R13: benches/chain_cm.sp, its worst stage, cm_dev_max_mv with its sign):
+* the swing ends are vcmo +- 0.16 V. The bias current comes from bias_gen.
+* Output CM from the chain, chosen here by the corner's vdd: not yet taken, since the chain's run
+* stops with 'timestep too small' (docs/failures/chain_cm_timestep.md): 0 mV at every corner for
+* now (the OTA alone at its CMFB steady state sits 0.1 to 0.6 mV off vcm).
 .param vtgt=0.32
+.param vcmo={vdd < 1.17 ? 0.6+0.0 : (vdd > 1.23 ? 0.6+0.0 : 0.6+0.0)}
 vdda vdda 0 {vdd}
 vlo lo 0 0
+vcm vcm 0 0.6
 xbg vdda 0 vdda ib1 ib2 ib3 ib4 ib5 ib6 bias_gen
-xo inp inn outp outn cmc vbcm vcmi ib1 vdda vdda 0 ota_tel
-ecmc cmc 0 vol='v(vbcm)+(v(outp)+v(outn))/2-0.6'
+xo inp inn outp outn cmc vbcm vcm vcmi ib1 vdda vdda 0 ota_tel
+ecmc cmc 0 vol='v(vbcm)+(v(outp)+v(outn))/2-vcmo'
 vtg tg 0 {vtgt}
 bsv vd 0 v=0.05*tanh(2e4*(v(tg)-(v(outp)-v(outn))))
 eip inp 0 vol='v(vcmi)+v(vd)/2'
@@ -32,6 +40,8 @@ foreach tgt 0.32 -0.32
   echo "op: outp - outn = $&dout V"
   let vdmv = v(vd)*1e3
   echo "    input difference $&vdmv mV"
+  let ocm = (v(outp)+v(outn))/2
+  echo "    output CM $&ocm V"
   if abs(dout - $tgt) > 1m
     let ok = 0
     echo "    target not reached: no margin printed"
@@ -82,10 +92,25 @@ foreach tgt 0.32 -0.32
     let mn = m
     echo "  lowest so far: xmr2 $&m V"
   end
-  let m = @n.xo.xmc2.nsg13_lv_nmos[vds] - @n.xo.xmc2.nsg13_lv_nmos[vdss]
+  let m = @n.xo.xmrb1.nsg13_lv_nmos[vds] - @n.xo.xmrb1.nsg13_lv_nmos[vdss]
   if m < mn
     let mn = m
-    echo "  lowest so far: xmc2 $&m V"
+    echo "  lowest so far: xmrb1 $&m V"
+  end
+  let m = @n.xo.xme1.nsg13_lv_nmos[vds] - @n.xo.xme1.nsg13_lv_nmos[vdss]
+  if m < mn
+    let mn = m
+    echo "  lowest so far: xme1 $&m V"
+  end
+  let m = @n.xo.xme2.nsg13_lv_nmos[vds] - @n.xo.xme2.nsg13_lv_nmos[vdss]
+  if m < mn
+    let mn = m
+    echo "  lowest so far: xme2 $&m V"
+  end
+  let m = @n.xo.xme3.nsg13_lv_nmos[vds] - @n.xo.xme3.nsg13_lv_nmos[vdss]
+  if m < mn
+    let mn = m
+    echo "  lowest so far: xme3 $&m V"
   end
   let m = @n.xo.xm5.nsg13_lv_pmos[vds] - @n.xo.xm5.nsg13_lv_pmos[vdss]
   if m < mn
@@ -126,6 +151,21 @@ foreach tgt 0.32 -0.32
   if m < mn
     let mn = m
     echo "  lowest so far: xmr4 $&m V"
+  end
+  let m = @n.xo.xmrb3.nsg13_lv_pmos[vds] - @n.xo.xmrb3.nsg13_lv_pmos[vdss]
+  if m < mn
+    let mn = m
+    echo "  lowest so far: xmrb3 $&m V"
+  end
+  let m = @n.xo.xme5.nsg13_lv_pmos[vds] - @n.xo.xme5.nsg13_lv_pmos[vdss]
+  if m < mn
+    let mn = m
+    echo "  lowest so far: xme5 $&m V"
+  end
+  let m = @n.xo.xme6.nsg13_lv_pmos[vds] - @n.xo.xme6.nsg13_lv_pmos[vdss]
+  if m < mn
+    let mn = m
+    echo "  lowest so far: xme6 $&m V"
   end
   let m = @n.xo.xmc1.nsg13_lv_pmos[vds] - @n.xo.xmc1.nsg13_lv_pmos[vdss]
   if m < mn

@@ -13,7 +13,8 @@ ota_offset: input offset of ota_tel (review R18), for the mismatch draws
 *   res_off_mv   the residue offset it gives, 2 vos
 vdda vdda 0 {vdd}
 xbg vdda 0 vdda ib1 ib2 ib3 ib4 ib5 ib6 bias_gen
-xo inp inn outp outn cmc vbcm vcmi ib1 vdda vdda 0 ota_tel
+vcm vcm 0 0.6
+xo inp inn outp outn cmc vbcm vcm vcmi ib1 vdda vdda 0 ota_tel
 ecmc cmc 0 vol='v(vbcm)+(v(outp)+v(outn))/2-0.6'
 bsv vd 0 v=0.05*tanh(2e4*(0-(v(outp)-v(outn))))
 eip inp 0 vol='v(vcmi)+v(vd)/2'

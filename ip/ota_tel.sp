@@ -2,7 +2,9 @@
 *
 * Ports: inp inn (inputs = summing nodes), outp outn (outputs; outp rises when inp rises),
 * cmc (CM control from cmfb_sc: drives the PMOS load gates; higher cmc = lower output CM),
-* vbcm (out: the cmc level at which the output CM is vcm, from a half-circuit replica),
+* vbcm (out: the cmc level at which the output CM is vcm, from a half-circuit replica; high-Z
+* while pdb is low, when the pair holds it at the other OTA's vbcm),
+* vcm (in: the wanted output CM, 0.6 V; the replica's drain is held there),
 * vcmi (out: the summing-node CM the input pair wants, from a replica of the input device),
 * ib (in: ~10 uA reference current SOURCED into this pin by bias_gen; the pin sits at about
 * vcmi + 20 mV), pdb (1 = on, 0 = power-down), vdda, vssa.
@@ -17,61 +19,100 @@
 *   intrinsic gain of only 15 to 25 at the Vds a 1.2 V telescopic allows, so an unboosted
 *   telescopic gives about 50 dB; with the boosters the PMOS cascode side sets A0. The booster's
 *   Vgs also sets the input drains (about 0.25 V), so no NMOS cascode bias is needed.
-* - vbcm comes from a replica of one input finger, the cascode and a 1/5 PMOS load and cascode,
-*   whose load gate is its own output: the load gate voltage for the nominal current.
+* - vbcm comes from a replica of one finger of the half circuit (input, regulated cascode with
+*   its own booster, PMOS cascode, PMOS load) biased at the main branch's voltages (review R13):
+*   its booster puts the input drain rx where the main booster puts x, and a small error amp
+*   drives the load gate vbcm until the replica's drain rd sits at vcm, the main output CM. An
+*   earlier replica took vbcm from its own cascode drain, so rd sat at vbcm (0.64 to 0.82 V) and
+*   rx 0.13 V off x: the output CM came out -10 to +20 mV off vcm across the corners and the
+*   replica cascode left saturation at fast_hot (docs/failures/ota_replica_drains.md).
+* - vbpc (PMOS cascode gate) from a divider of (vdda - Vsg of a cascode-finger diode), ratio
+*   0.68: it puts the load drains y midway between vdda and the swing top (vcm + 0.16 V), where
+*   the load and the cascode have equal saturation margins at every corner. The earlier weak
+*   long diode put y 0.11 V too low at fast_hot (review R4: xm5/xm6 at -63 mV).
 * - Matched devices use equal finger widths (the kit's NMOS Vth depends on width).
-* - Power-down (pdb low): series NMOS switches cut every NMOS branch, vbcm and cmc are pulled
-*   to vdda (loads and boosters off), so both outputs are high-Z (review R6); cmfb_sc's refresh
-*   keeps running against vbcm (= vdda while off).
-* At tt (schematic, open-loop test and benches stab, ota_margins): A0 about 64.5 dB, f_u about
-* 175 MHz with the stage load, vcmi 0.375 V, vbcm 0.728 V; 124 uA from vdda (main 107, vbcm
-* replica 9.4, boosters 2 x 2.7, vbpc 2.8) plus the 10 uA ib from bias_gen; pdb low: 0.5 nA.
+* - Power-down (pdb low): series NMOS switches cut every NMOS branch (main, boosters, replicas,
+*   error amp, vbpc divider); vbpc is pulled to vdda, so the PMOS cascodes cut the loads and
+*   both outputs are high-Z (review R6); cmc is held at vbcm, and vbcm is held by the pair at
+*   the other OTA's vbcm, so the CMFB's sense caps keep vcm - vbcm through power-down while br
+*   holds the outputs at the pair's CM (review R12); cmfb_sc's refresh keeps running.
+* At tt (schematic, op with the CMFB's steady state, bench ota_margins): vcmi 0.376 V, vbcm
+* 0.729 V, vbpc 0.475 V, output CM 0.1 to 0.6 mV off vcm at the three corners; about 134 uA
+* from vdda (main 111, vbcm replica 9.3 + its booster 3.0, boosters 2 x 3.0, error amp 2.4,
+* vbpc divider 2.0; 124 uA before review R13) plus the 10 uA ib from bias_gen. Loop margins with
+* the stage loads: benches/stab. Sizes in the comments: tt unless named.
 * Junction areas: as=ad=W*0.29u, ps=pd=2*(W+0.29u) of the total width.
-.subckt ota_tel inp inn outp outn cmc vbcm vcmi ib pdb vdda vssa
+.subckt ota_tel inp inn outp outn cmc vbcm vcm vcmi ib pdb vdda vssa
 
-* ---- main branch, 2 x 54 uA (6 fingers a side at the replica's 9.4 uA)
-* power-down switch shared by both input sources: Lmin, wide, about 3 mV at 108 uA
+* ---- main branch, 2 x 55 uA (6 fingers a side at the replica's 9.3 uA)
+* power-down switch shared by both input sources and both boosters: Lmin, wide, about 3 mV
 xmts ts pdb vssa vssa sg13_lv_nmos w=20u l=0.13u as=5.8p ad=5.8p ps=40.58u pd=40.58u
 * input pair: 6 fingers of the replica's 3.2 um, L=0.3 um (lowest Vthn of the short lengths,
-* gm/Id about 16 at 54 uA for f_u >= 150 MHz with the stage load)
+* gm/Id about 16 at 55 uA for f_u >= 150 MHz with the stage load)
 xm1 xp inp ts vssa sg13_lv_nmos w=19.2u l=0.3u ng=6 as=5.568p ad=5.568p ps=38.98u pd=38.98u
 xm2 xn inn ts vssa sg13_lv_nmos w=19.2u l=0.3u ng=6 as=5.568p ad=5.568p ps=38.98u pd=38.98u
 * NMOS cascodes, regulated: L=0.2 um for a high pole at x; wide for Vdsat near its floor
 xm3 outn gcp xp vssa sg13_lv_nmos w=24u l=0.2u ng=6 as=6.96p ad=6.96p ps=48.58u pd=48.58u
 xm4 outp gcn xn vssa sg13_lv_nmos w=24u l=0.2u ng=6 as=6.96p ad=6.96p ps=48.58u pd=48.58u
-* boosters: common source, L=1 um (Vthn about 0.22 V there), weak inversion so Vgs = x = 0.25 V
-xmb1 gcp xp vssa vssa sg13_lv_nmos w=4u l=1u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xmb2 gcn xn vssa vssa sg13_lv_nmos w=4u l=1u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-* booster loads: a quarter of a load finger from vbcm, about 2.5 uA each
+* boosters: common source, L=1 um (Vthn about 0.22 V there), weak inversion so Vgs = x = 0.27 V;
+* sources on ts, so power-down cuts them too
+xmb1 gcp xp ts vssa sg13_lv_nmos w=4u l=1u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xmb2 gcn xn ts vssa sg13_lv_nmos w=4u l=1u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+* booster loads: a quarter of a load finger from vbcm, about 3 uA each
 xmb3 gcp vbcm vdda vdda sg13_lv_pmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xmb4 gcn vbcm vdda vdda sg13_lv_pmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 * PMOS cascodes: L=0.3 um, gm*ro about 40, this side sets A0; 6 fingers of 6 um
 xm5 outn vbpc yp vdda sg13_lv_pmos w=36u l=0.3u ng=6 as=10.44p ad=10.44p ps=72.58u pd=72.58u
 xm6 outp vbpc yn vdda sg13_lv_pmos w=36u l=0.3u ng=6 as=10.44p ad=10.44p ps=72.58u pd=72.58u
-* PMOS loads (gate cmc): L=0.5 um for Early voltage; 6 fingers of 8 um, Vdsat about 0.14 V
+* PMOS loads (gate cmc): L=0.5 um for Early voltage; 6 fingers of 8 um, Vdsat about 0.15 V
 xm7 yp cmc vdda vdda sg13_lv_pmos w=48u l=0.5u ng=6 as=13.92p ad=13.92p ps=96.58u pd=96.58u
 xm8 yn cmc vdda vdda sg13_lv_pmos w=48u l=0.5u ng=6 as=13.92p ad=13.92p ps=96.58u pd=96.58u
 
-* ---- vcmi: ib through one input finger, diode-connected, on a 1/10 power-down switch
+* ---- vcmi: ib through one input finger, diode-connected, on a 1/5 power-down switch
 * series switch from the pin (cut in power-down; about 20 mV at 10 uA)
 xmi0 ib pdb vcmi vssa sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xmi1 vcmi vcmi rs vssa sg13_lv_nmos w=3.2u l=0.3u as=0.928p ad=0.928p ps=6.98u pd=6.98u
-* one switch for both replicas (vcmi and vbcm, 20 uA): 1/5 of the main switch
+* one switch for both replicas and the replica booster (about 23 uA): 1/5 of the main switch
 xmi2 rs pdb vssa vssa sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 
-* ---- vbcm: replica of one input finger (gate vcmi) with cascode and 1/5 of the PMOS side
+* ---- vbcm: replica of one half-circuit finger at the main branch's voltages (R13)
+* input finger (gate vcmi, as the main input's summing node)
 xmr1 rx vcmi rs vssa sg13_lv_nmos w=3.2u l=0.3u as=0.928p ad=0.928p ps=6.98u pd=6.98u
-* cascode finger diode-connected to vbcm: puts rx near x (0.25 to 0.3 V) without a booster
-xmr2 vbcm vbcm rx vssa sg13_lv_nmos w=4u l=0.2u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xmr3 vbcm vbpc ry vdda sg13_lv_pmos w=6u l=0.3u as=1.74p ad=1.74p ps=12.58u pd=12.58u
+* cascode finger, regulated like the main one: its booster (a main booster's copy) holds rx at x
+xmr2 rd gr rx vssa sg13_lv_nmos w=4u l=0.2u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xmrb1 gr rx rs vssa sg13_lv_nmos w=4u l=1u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xmrb3 gr vbcm vdda vdda sg13_lv_pmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+* PMOS cascode and load fingers; the load gate is vbcm
+xmr3 rd vbpc ry vdda sg13_lv_pmos w=6u l=0.3u as=1.74p ad=1.74p ps=12.58u pd=12.58u
 xmr4 ry vbcm vdda vdda sg13_lv_pmos w=8u l=0.5u as=2.32p ad=2.32p ps=16.58u pd=16.58u
+* rd to vcm through about 20 kOhm (rppd): lowers rd's impedance from the cascodes' tens of
+* MOhm, so the vbcm loop has one dominant pole (vbcm); loop gain about 32 dB, crossover 33 to
+* 83 MHz, margin 67 to 78 deg (open-loop check at the three corners, schematic)
+xrx rd vcm vssa rppd w=0.5e-6 l=40e-6 b=0 m=1
+* error amp: NMOS pair (rd on the mirror's diode side: rd up -> vbcm up -> load current down),
+* L=0.3 um in weak inversion so its tail stays above 0.1 V at slow_cold with inputs at 0.6 V;
+* tail from vcmi (a 1 um finger, about 2.4 uA); the mirror at the load's current density
+* (0.8 um for 1.2 uA) so the amp balances near the vbcm the replica wants
+xme1 ed rd et vssa sg13_lv_nmos w=2u l=0.3u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xme2 vbcm vcm et vssa sg13_lv_nmos w=2u l=0.3u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xme3 et vcmi es vssa sg13_lv_nmos w=1u l=0.3u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xme4 es pdb vssa vssa sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xme5 ed ed vdda vdda sg13_lv_pmos w=0.8u l=0.5u as=0.232p ad=0.232p ps=2.18u pd=2.18u
+xme6 vbcm ed vdda vdda sg13_lv_pmos w=0.8u l=0.5u as=0.232p ad=0.232p ps=2.18u pd=2.18u
+* vbcm decoupling, one MIM unit (74 fF): the loop's dominant pole, and it takes the CMFB
+* refresh caps' charge (2 x 19 fF at the cmc level)
+xcv vbcm vssa cap_cmim w=7.0e-6 l=7.0e-6
 
-* ---- vbpc: PMOS cascode gate, a long weak PMOS diode fed by an NMOS sink on vcmi (about 3 uA, vbpc about 0.48 V: loads at Vsd 0.22 V)
-xmc1 vbpc vbpc vdda vdda sg13_lv_pmos w=0.7u l=2u as=0.203p ad=0.203p ps=1.98u pd=1.98u
-xmc2 vbpc vcmi cs vssa sg13_lv_nmos w=1u l=0.3u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+* ---- vbpc = (vdda - Vsg of xmc1) x Rc2/(Rc1 + Rc2), ratio 0.68 (rhigh, ratio-matched): y sits
+* at about (vdda + vcm + 0.16 V)/2 at every corner (margins of load and cascode 57 to 77 mV at
+* the swing ends: tt, slow_cold, fast_hot); xmc1 is a cascode finger at the main's current
+* density (1.3 um for 2 uA), so its Vsg follows the cascodes' Vsg
+xrc1 vdda na vssa rhigh w=0.5e-6 l=34e-6 b=0 m=1
+xmc1 vbpc vbpc na vdda sg13_lv_pmos w=1.3u l=0.3u as=0.377p ad=0.377p ps=3.18u pd=3.18u
+xrc2 vbpc cs vssa rhigh w=0.5e-6 l=72e-6 b=0 m=1
 xmc3 cs pdb vssa vssa sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
-* ---- power-down pull-ups: vbcm and cmc to vdda (loads and boosters off)
-xmp1 vbcm pdb vdda vdda sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-xmp2 cmc pdb vdda vdda sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+* ---- power-down: vbpc to vdda (cascodes cut the loads), cmc held at vbcm (R12)
+xmp1 vbpc pdb vdda vdda sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xmp2 cmc pdb vbcm vdda sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 .ends ota_tel

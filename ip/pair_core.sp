@@ -37,7 +37,7 @@
 * ---------------- OTAs and their CMFB
 * OTA_o: always on. Its vcmi (replica of its input device) sets every top plate in sampling,
 * odd and even, because in phase 3 the even caps work on OTA_o's inputs.
-xota_o sgop sgon eop eon cmco vbcmo vcmi ib_o vdda vdda vssa ota_tel
+xota_o sgop sgon eop eon cmco vbcmo vcm vcmi ib_o vdda vdda vssa ota_tel
 xcmfb_o eop eon cmco vcm vbcmo rst_o rst_ob cm_o cm_ob vdda vssa cmfb_sc
 * vcmi decoupling: the replica gives vcmi from 10 uA, while every top-plate sampling draws the
 * charge of the summing node's CM difference from it; 2 units (148 fF) hold it within a few mV.
@@ -46,7 +46,10 @@ xdcv2 vcmi vssa cap_cmim w=7.0e-6 l=7.0e-6
 * OTA_e: off at half rate (pdb_e low); its own vcmi replica is not used (vcmi_e stays local).
 * As for OTA_o, the p-side caps' top plates (tpe) face the inn input and Cf_e returns to outp:
 * negative feedback (docs/failures/even_ota_polarity.md).
-xota_e tne tpe outp outn cmce vbcme vcmi_e ib_e pdb_e vdda vssa ota_tel
+xota_e tne tpe outp outn cmce vbcme vcm vcmi_e ib_e pdb_e vdda vssa ota_tel
+* OTA_e's vbcm is high-Z in power-down (its replica off): held at OTA_o's vbcm, the same bias
+* level, so its CMFB keeps vcm - vbcm on the sense caps through half rate [R12]; off when on
+xvbh vbcme pdb_e vbcmo vdda sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 xcmfb_e outp outn cmce vcm vbcme rf_e rf_eb cm_e cm_eb vdda vssa cmfb_sc
 
 * ---------------- odd stage (samples the pair input, amplifies on OTA_o)

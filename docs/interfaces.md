@@ -18,7 +18,7 @@ differs from the plan, the reason is given here.
 | cell | ports |
 |---|---|
 | bias_gen | vdda vssa pdb_e ib1 ib2 ib3 ib4 ib5 ib6 |
-| ota_tel | inp inn outp outn cmc vbcm vcmi ib pdb vdda vssa |
+| ota_tel | inp inn outp outn cmc vbcm vcm vcmi ib pdb vdda vssa |
 | cmfb_sc | outp outn cmc vcm vbcm ph_r ph_rb ph_s ph_sb vdda vssa |
 | tgate | a b en enb vdda vssa (params wn wp) |
 | bootsw | a b en enb vdda vssa (param w: switch width); a is the driving side, whose level the gate tracks; only for switches that open every conversion (a switch held closed never recharges its boost cap) |
@@ -32,7 +32,7 @@ differs from the plan, the reason is given here.
 | stage_pair | see ip/stage_pair.sp |
 | ossrac_adc | see ip/ossrac_adc.sp |
 
-- ota_tel: `pdb` high = on. Low: current cut by series devices, outputs high-Z, cmc held at vbcm.
+- ota_tel: `pdb` high = on. Low: current cut by series devices (vbpc to vdda, so the PMOS cascodes cut the loads), outputs high-Z, cmc held at vbcm; vbcm is then high-Z and pair_core holds OTA_e's at OTA_o's (xvbh) [R12]. `vcm` (0.6 V) sets the replica's drain, the wanted output CM [R13].
   `vcmi` is the summing-node common mode wanted by this OTA's input pair (replica of the input
   device), `vbcm` the value cmc should sit at when the output CM equals vcm (replica).
   cmc is driven by cmfb_sc.
