@@ -5,8 +5,9 @@
 * margin_min_mv, each op point's as margin_mv_out+-0.32, and the device that sets it.
 * Devices judged: the signal path (input pair, cascodes, boosters and their loads, PMOS cascodes
 * and loads), the bias replicas (vcmi, the vbcm replica with its booster, the vbcm error amp, the
-* vbpc diode); the power-down switches (linear region by design, 3 to 20 mV across them) and
-* the power-down pull-ups and hold (off) are not.
+* vbpc diode, the feedforward replica with its booster and error amp); the power-down switches
+* (linear region by design, 3 to 20 mV across them) and the power-down pull-ups and holds (off)
+* are not.
 * The op is set by a bench servo only: the summing-node CM is vcmi (as sampled), the input
 * difference is servoed (loop gain about 1e3 x A0, bounded to +-50 mV so that the op cannot settle
 * in a railed state) until the output difference is the target, and cmc is the SC CMFB's steady
@@ -15,7 +16,8 @@
 * the swing ends are vcmo +- 0.16 V. The bias current comes from bias_gen.
 * Output CM from the chain, chosen here by the corner's vdd: not yet taken, since the chain's run
 * stops with 'timestep too small' (docs/failures/chain_cm_timestep.md): 0 mV at every corner for
-* now (the OTA alone at its CMFB steady state sits 0.1 to 0.6 mV off vcm).
+* now (the OTA alone at its CMFB steady state, with the feedforward replica, sits 1.7 mV off vcm
+* at fast_hot).
 .param vtgt=0.32
 .param vcmo={vdd < 1.17 ? 0.6+0.0 : (vdd > 1.23 ? 0.6+0.0 : 0.6+0.0)}
 vdda vdda 0 {vdd}
@@ -171,6 +173,81 @@ foreach tgt 0.32 -0.32
   if m < mn
     let mn = m
     echo "  lowest so far: xmc1 $&m V"
+  end
+  let m = @n.xo.xm7f.nsg13_lv_pmos[vds] - @n.xo.xm7f.nsg13_lv_pmos[vdss]
+  if m < mn
+    let mn = m
+    echo "  lowest so far: xm7f $&m V"
+  end
+  let m = @n.xo.xm8f.nsg13_lv_pmos[vds] - @n.xo.xm8f.nsg13_lv_pmos[vdss]
+  if m < mn
+    let mn = m
+    echo "  lowest so far: xm8f $&m V"
+  end
+  let m = @n.xo.xmf1.nsg13_lv_nmos[vds] - @n.xo.xmf1.nsg13_lv_nmos[vdss]
+  if m < mn
+    let mn = m
+    echo "  lowest so far: xmf1 $&m V"
+  end
+  let m = @n.xo.xmf2.nsg13_lv_nmos[vds] - @n.xo.xmf2.nsg13_lv_nmos[vdss]
+  if m < mn
+    let mn = m
+    echo "  lowest so far: xmf2 $&m V"
+  end
+  let m = @n.xo.xmf3.nsg13_lv_nmos[vds] - @n.xo.xmf3.nsg13_lv_nmos[vdss]
+  if m < mn
+    let mn = m
+    echo "  lowest so far: xmf3 $&m V"
+  end
+  let m = @n.xo.xmfb1.nsg13_lv_nmos[vds] - @n.xo.xmfb1.nsg13_lv_nmos[vdss]
+  if m < mn
+    let mn = m
+    echo "  lowest so far: xmfb1 $&m V"
+  end
+  let m = @n.xo.xmfb3.nsg13_lv_pmos[vds] - @n.xo.xmfb3.nsg13_lv_pmos[vdss]
+  if m < mn
+    let mn = m
+    echo "  lowest so far: xmfb3 $&m V"
+  end
+  let m = @n.xo.xmf4.nsg13_lv_pmos[vds] - @n.xo.xmf4.nsg13_lv_pmos[vdss]
+  if m < mn
+    let mn = m
+    echo "  lowest so far: xmf4 $&m V"
+  end
+  let m = @n.xo.xmf5.nsg13_lv_pmos[vds] - @n.xo.xmf5.nsg13_lv_pmos[vdss]
+  if m < mn
+    let mn = m
+    echo "  lowest so far: xmf5 $&m V"
+  end
+  let m = @n.xo.xmf6.nsg13_lv_pmos[vds] - @n.xo.xmf6.nsg13_lv_pmos[vdss]
+  if m < mn
+    let mn = m
+    echo "  lowest so far: xmf6 $&m V"
+  end
+  let m = @n.xo.xmg1.nsg13_lv_nmos[vds] - @n.xo.xmg1.nsg13_lv_nmos[vdss]
+  if m < mn
+    let mn = m
+    echo "  lowest so far: xmg1 $&m V"
+  end
+  let m = @n.xo.xmg2.nsg13_lv_nmos[vds] - @n.xo.xmg2.nsg13_lv_nmos[vdss]
+  if m < mn
+    let mn = m
+    echo "  lowest so far: xmg2 $&m V"
+  end
+  let m = @n.xo.xmg3.nsg13_lv_nmos[vds] - @n.xo.xmg3.nsg13_lv_nmos[vdss]
+  if m < mn
+    let mn = m
+    echo "  lowest so far: xmg3 $&m V"
+  end
+  let m = @n.xo.xmg5.nsg13_lv_pmos[vds] - @n.xo.xmg5.nsg13_lv_pmos[vdss]
+  if m < mn
+    let mn = m
+    echo "  lowest so far: xmg5 $&m V"
+  end
+  let m = @n.xo.xmg6.nsg13_lv_pmos[vds] - @n.xo.xmg6.nsg13_lv_pmos[vdss]
+  if m < mn
+    let mn = m
+    echo "  lowest so far: xmg6 $&m V"
   end
   let mnmv = mn*1e3
   if ok = 1

@@ -15,6 +15,11 @@
 * Switches: tgate, small (wn=0.5u wp=1u): they only charge 19 fF within a tick; every node here
 * is between 0.44 and 0.76 V, where a tgate stays on at tt (at slow_cold see the stab bench).
 * The refresh keeps running while the OTA is powered down (the pair holds ph_r high there).
+* The refresh caps' cmc-side level is vbcm through an RC (rhigh about 220 kOhm, 148 fF, 33 ns):
+* the refresh ends as the amplify phase starts, when the switching kicks vbcm by a few mV (pair
+* run at tt: -2.7 mV at the refresh's end, against its level at the end of amplify), and every
+* mV taken there is a mV of output CM. At steady state the refresh caps move no net charge, so
+* the resistor carries none and the level is vbcm's average.
 .subckt cmfb_sc outp outn cmc vcm vbcm ph_r ph_rb ph_s ph_sb vdda vssa
 * sense caps: one unit each, MIM top plate (first terminal) on the output
 xcs1 outp cmc cap_cmim w=7.0e-6 l=7.0e-6
@@ -22,11 +27,14 @@ xcs2 outn cmc cap_cmim w=7.0e-6 l=7.0e-6
 * refresh caps: top plate a1/a2 (output side), bottom plate b1/b2 (cmc side)
 xcr1 a1 b1 cap_cmim w=3.5e-6 l=3.5e-6
 xcr2 a2 b2 cap_cmim w=3.5e-6 l=3.5e-6
-* refresh phase: a to vcm, b to vbcm
+xrf vbcm vbf vssa rhigh w=0.5e-6 l=74e-6 b=0 m=1
+xcf1 vbf vssa cap_cmim w=7.0e-6 l=7.0e-6
+xcf2 vbf vssa cap_cmim w=7.0e-6 l=7.0e-6
+* refresh phase: a to vcm, b to vbf (vbcm filtered)
 xr1 a1 vcm ph_r ph_rb vdda vssa tgate wn=0.5u wp=1u
 xr2 a2 vcm ph_r ph_rb vdda vssa tgate wn=0.5u wp=1u
-xr3 b1 vbcm ph_r ph_rb vdda vssa tgate wn=0.5u wp=1u
-xr4 b2 vbcm ph_r ph_rb vdda vssa tgate wn=0.5u wp=1u
+xr3 b1 vbf ph_r ph_rb vdda vssa tgate wn=0.5u wp=1u
+xr4 b2 vbf ph_r ph_rb vdda vssa tgate wn=0.5u wp=1u
 * share phase: a to the output, b to cmc
 xs1 a1 outp ph_s ph_sb vdda vssa tgate wn=0.5u wp=1u
 xs2 a2 outn ph_s ph_sb vdda vssa tgate wn=0.5u wp=1u

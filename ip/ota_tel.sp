@@ -26,6 +26,20 @@
 *   earlier replica took vbcm from its own cascode drain, so rd sat at vbcm (0.64 to 0.82 V) and
 *   rx 0.13 V off x: the output CM came out -10 to +20 mV off vcm across the corners and the
 *   replica cascode left saturation at fast_hot (docs/failures/ota_replica_drains.md).
+* - CM feedforward (review R13): the input pair has no tail, so its current follows the summing
+*   nodes' CM, which in the MDAC's amplify phase sits a few mV off vcmi (the top-plate switch's
+*   charge, and the CM of the stage's input and output through Cs and Cf). An SC CMFB turns
+*   every mV of cmc the loads then need into a mV of output CM (output CM - vcm = cmc - vbcm),
+*   and the error passed from stage to stage (0.8 to 0.9 of the input CM error, pair runs at tt).
+*   So half of each load (3 of 6 fingers) is gated by vbff from a second replica (R1) whose two
+*   input fingers sit on inp and inn themselves: R1's error amp moves vbff until R1's drain is at
+*   vcm, so vbff supplies the load current that the real summing-node CM asks for, and cmc (the
+*   other half) stays at vbcm. R1 is two half-circuit fingers: its load is one finger on vbcm
+*   and one on vbff, as the main loads are split. Its gates add about 10 fF to each summing node.
+* - The vbcm replica (R0) and both error amps take vcmi through an RC (about 110 kOhm, 148 fF,
+*   15 ns): vcmi is kicked by tens of mV each time a stage's top plates are put on it, and vbcm
+*   followed it (-44 mV, pair run at tt) just when the CMFB's refresh caps sample it. vbcm has
+*   three MIM units (222 fF) for the same reason: its loop only has to follow the corner.
 * - vbpc (PMOS cascode gate) from a divider of (vdda - Vsg of a cascode-finger diode), ratio
 *   0.68: it puts the load drains y midway between vdda and the swing top (vcm + 0.16 V), where
 *   the load and the cascode have equal saturation margins at every corner. The earlier weak
@@ -33,14 +47,15 @@
 * - Matched devices use equal finger widths (the kit's NMOS Vth depends on width).
 * - Power-down (pdb low): series NMOS switches cut every NMOS branch (main, boosters, replicas,
 *   error amp, vbpc divider); vbpc is pulled to vdda, so the PMOS cascodes cut the loads and
-*   both outputs are high-Z (review R6); cmc is held at vbcm, and vbcm is held by the pair at
-*   the other OTA's vbcm, so the CMFB's sense caps keep vcm - vbcm through power-down while br
+*   both outputs are high-Z (review R6); cmc and vbff are held at vbcm, and vbcm is held by the
+*   pair at the other OTA's vbcm, so the CMFB's sense caps keep vcm - vbcm through power-down while br
 *   holds the outputs at the pair's CM (review R12); cmfb_sc's refresh keeps running.
-* At tt (schematic, op with the CMFB's steady state, bench ota_margins): vcmi 0.376 V, vbcm
-* 0.729 V, vbpc 0.475 V, output CM 0.1 to 0.6 mV off vcm at the three corners; about 134 uA
-* from vdda (main 111, vbcm replica 9.3 + its booster 3.0, boosters 2 x 3.0, error amp 2.4,
-* vbpc divider 2.0; 124 uA before review R13) plus the 10 uA ib from bias_gen. Loop margins with
-* the stage loads: benches/stab. Sizes in the comments: tt unless named.
+* At tt (schematic, op with the CMFB's steady state, bench ota_margins, before the feedforward
+* replica): vcmi 0.376 V, vbcm 0.729 V, vbpc 0.475 V. Branch currents (design values, tt): main
+* 111 uA, vbcm replica 9.3 + its booster 3.0, boosters 2 x 3.0, feedforward replica 18.6 + its
+* booster 3.0, two error amps 2 x 2.4, vbpc divider 2.0: about 158 uA from vdda (134 uA before
+* the feedforward replica), plus the 10 uA ib from bias_gen. Loop margins with the stage loads:
+* benches/stab. Sizes in the comments: tt unless named.
 * Junction areas: as=ad=W*0.29u, ps=pd=2*(W+0.29u) of the total width.
 .subckt ota_tel inp inn outp outn cmc vbcm vcm vcmi ib pdb vdda vssa
 
@@ -64,9 +79,12 @@ xmb4 gcn vbcm vdda vdda sg13_lv_pmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4
 * PMOS cascodes: L=0.3 um, gm*ro about 40, this side sets A0; 6 fingers of 6 um
 xm5 outn vbpc yp vdda sg13_lv_pmos w=36u l=0.3u ng=6 as=10.44p ad=10.44p ps=72.58u pd=72.58u
 xm6 outp vbpc yn vdda sg13_lv_pmos w=36u l=0.3u ng=6 as=10.44p ad=10.44p ps=72.58u pd=72.58u
-* PMOS loads (gate cmc): L=0.5 um for Early voltage; 6 fingers of 8 um, Vdsat about 0.15 V
-xm7 yp cmc vdda vdda sg13_lv_pmos w=48u l=0.5u ng=6 as=13.92p ad=13.92p ps=96.58u pd=96.58u
-xm8 yn cmc vdda vdda sg13_lv_pmos w=48u l=0.5u ng=6 as=13.92p ad=13.92p ps=96.58u pd=96.58u
+* PMOS loads: L=0.5 um for Early voltage; 6 fingers of 8 um a side, Vdsat about 0.15 V; 3 on
+* cmc (the SC CMFB), 3 on vbff (the feedforward replica R1)
+xm7 yp cmc vdda vdda sg13_lv_pmos w=24u l=0.5u ng=3 as=6.96p ad=6.96p ps=48.58u pd=48.58u
+xm8 yn cmc vdda vdda sg13_lv_pmos w=24u l=0.5u ng=3 as=6.96p ad=6.96p ps=48.58u pd=48.58u
+xm7f yp vbff vdda vdda sg13_lv_pmos w=24u l=0.5u ng=3 as=6.96p ad=6.96p ps=48.58u pd=48.58u
+xm8f yn vbff vdda vdda sg13_lv_pmos w=24u l=0.5u ng=3 as=6.96p ad=6.96p ps=48.58u pd=48.58u
 
 * ---- vcmi: ib through one input finger, diode-connected, on a 1/5 power-down switch
 * series switch from the pin (cut in power-down; about 20 mV at 10 uA)
@@ -75,9 +93,14 @@ xmi1 vcmi vcmi rs vssa sg13_lv_nmos w=3.2u l=0.3u as=0.928p ad=0.928p ps=6.98u p
 * one switch for both replicas and the replica booster (about 23 uA): 1/5 of the main switch
 xmi2 rs pdb vssa vssa sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 
+* vcmf: vcmi through an RC for the replicas and error amps (rhigh, about 110 kOhm; 2 MIM units)
+xrf vcmi vcmf vssa rhigh w=0.5e-6 l=37e-6 b=0 m=1
+xcf1 vcmf vssa cap_cmim w=7.0e-6 l=7.0e-6
+xcf2 vcmf vssa cap_cmim w=7.0e-6 l=7.0e-6
+
 * ---- vbcm: replica of one half-circuit finger at the main branch's voltages (R13)
 * input finger (gate vcmi, as the main input's summing node)
-xmr1 rx vcmi rs vssa sg13_lv_nmos w=3.2u l=0.3u as=0.928p ad=0.928p ps=6.98u pd=6.98u
+xmr1 rx vcmf rs vssa sg13_lv_nmos w=3.2u l=0.3u as=0.928p ad=0.928p ps=6.98u pd=6.98u
 * cascode finger, regulated like the main one: its booster (a main booster's copy) holds rx at x
 xmr2 rd gr rx vssa sg13_lv_nmos w=4u l=0.2u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 xmrb1 gr rx rs vssa sg13_lv_nmos w=4u l=1u as=1.16p ad=1.16p ps=8.58u pd=8.58u
@@ -95,13 +118,40 @@ xrx rd vcm vssa rppd w=0.5e-6 l=40e-6 b=0 m=1
 * (0.8 um for 1.2 uA) so the amp balances near the vbcm the replica wants
 xme1 ed rd et vssa sg13_lv_nmos w=2u l=0.3u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xme2 vbcm vcm et vssa sg13_lv_nmos w=2u l=0.3u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xme3 et vcmi es vssa sg13_lv_nmos w=1u l=0.3u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xme3 et vcmf es vssa sg13_lv_nmos w=1u l=0.3u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xme4 es pdb vssa vssa sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xme5 ed ed vdda vdda sg13_lv_pmos w=0.8u l=0.5u as=0.232p ad=0.232p ps=2.18u pd=2.18u
 xme6 vbcm ed vdda vdda sg13_lv_pmos w=0.8u l=0.5u as=0.232p ad=0.232p ps=2.18u pd=2.18u
-* vbcm decoupling, one MIM unit (74 fF): the loop's dominant pole, and it takes the CMFB
-* refresh caps' charge (2 x 19 fF at the cmc level)
-xcv vbcm vssa cap_cmim w=7.0e-6 l=7.0e-6
+* vbcm decoupling, three MIM units (222 fF): the loop's dominant pole (crossover about a third
+* of the 33 to 83 MHz it had with one unit, estimated from the capacitance, not rerun), and it
+* keeps vbcm still against the switching kicks through the booster loads and cascode gates
+xcv1 vbcm vssa cap_cmim w=7.0e-6 l=7.0e-6
+xcv2 vbcm vssa cap_cmim w=7.0e-6 l=7.0e-6
+xcv3 vbcm vssa cap_cmim w=7.0e-6 l=7.0e-6
+
+* ---- vbff: feedforward replica R1 (review R13), two half-circuit fingers whose input gates are
+* the summing nodes; its own power-down switch (4 um, about 3 mV at 22 uA, as the main's ts)
+xmf0 fs pdb vssa vssa sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xmf1 fx inp fs vssa sg13_lv_nmos w=3.2u l=0.3u as=0.928p ad=0.928p ps=6.98u pd=6.98u
+xmf2 fx inn fs vssa sg13_lv_nmos w=3.2u l=0.3u as=0.928p ad=0.928p ps=6.98u pd=6.98u
+* two cascode fingers, regulated by a copy of the main booster (fx = x)
+xmf3 fd fg fx vssa sg13_lv_nmos w=8u l=0.2u ng=2 as=2.32p ad=2.32p ps=16.58u pd=16.58u
+xmfb1 fg fx fs vssa sg13_lv_nmos w=4u l=1u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xmfb3 fg vbcm vdda vdda sg13_lv_pmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+* two PMOS cascode fingers; loads: one finger on vbcm, one on vbff (the main's split)
+xmf4 fd vbpc fy vdda sg13_lv_pmos w=12u l=0.3u ng=2 as=3.48p ad=3.48p ps=24.58u pd=24.58u
+xmf5 fy vbcm vdda vdda sg13_lv_pmos w=8u l=0.5u as=2.32p ad=2.32p ps=16.58u pd=16.58u
+xmf6 fy vbff vdda vdda sg13_lv_pmos w=8u l=0.5u as=2.32p ad=2.32p ps=16.58u pd=16.58u
+* fd to vcm through about 10 kOhm (rppd; twice R0's current, half its resistor), as rd
+xrf2 fd vcm vssa rppd w=0.5e-6 l=20e-6 b=0 m=1
+* error amp, a copy of R0's (fd up -> vbff up -> load current down); vbff carries the main's six
+* vbff load fingers (about 150 fF of gate), its dominant pole
+xmg1 ged fd get vssa sg13_lv_nmos w=2u l=0.3u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xmg2 vbff vcm get vssa sg13_lv_nmos w=2u l=0.3u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xmg3 get vcmf ges vssa sg13_lv_nmos w=1u l=0.3u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xmg4 ges pdb vssa vssa sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xmg5 ged ged vdda vdda sg13_lv_pmos w=0.8u l=0.5u as=0.232p ad=0.232p ps=2.18u pd=2.18u
+xmg6 vbff ged vdda vdda sg13_lv_pmos w=0.8u l=0.5u as=0.232p ad=0.232p ps=2.18u pd=2.18u
 
 * ---- vbpc = (vdda - Vsg of xmc1) x Rc2/(Rc1 + Rc2), ratio 0.68 (rhigh, ratio-matched): y sits
 * at about (vdda + vcm + 0.16 V)/2 at every corner (margins of load and cascode 57 to 77 mV at
@@ -115,4 +165,6 @@ xmc3 cs pdb vssa vssa sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.
 * ---- power-down: vbpc to vdda (cascodes cut the loads), cmc held at vbcm (R12)
 xmp1 vbpc pdb vdda vdda sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 xmp2 cmc pdb vbcm vdda sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+* vbff held at vbcm too, so the vbff half of the loads wakes at its bias (R12)
+xmp3 vbff pdb vbcm vdda sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 .ends ota_tel

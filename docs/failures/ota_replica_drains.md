@@ -20,8 +20,7 @@ corners (open-loop check, schematic, outside the benches). ota_tel gained a port
 The same operating point now puts the output CM 0.1 to 0.6 mV from vcm at tt, slow_cold and
 fast_hot (ota_margins with vcmo = 0.6 V). The chain's own figure (benches/chain_cm.sp) is not
 measured yet: that run stops with 'timestep too small' (docs/failures/chain_cm_timestep.md).
-Still open: in transient runs of the pair the output CM sits well off vcm although the operating
-point puts it within 0.6 mV (benches/wake_cm.sp at tt: OTA_e +15 mV after 7 full-rate conversions,
-OTA_o about +33 mV at the end of 10 half-rate conversions, both maybe still settling); a cause in
-the switched operation (switch charge into the summing nodes or cmc, the MDAC's CM transfer) is
-not found yet.
+Still open then: in transient runs of the pair the output CM sat well off vcm although the
+operating point put it within 0.6 mV (benches/wake_cm.sp at tt: OTA_e +15 mV after 7 full-rate
+conversions, OTA_o about +33 mV at the end of 10 half-rate conversions, both still settling).
+Causes and a first fix: docs/failures/ota_switched_cm.md.
