@@ -63,6 +63,14 @@
 // ticks = 318.75 ns after the sample instant) or of conversion n+2 (half rate: 37 ticks =
 // 462.5 ns), and holds for one conversion.
 //
+// CMFB preset. For the first PON_CONV conversions after reset (while the bias settles) every
+// CMFB has its refresh and share lines high together and every OTA is held in reset: each
+// sense cap is then put between vcm and vbcm through the refresh caps' switches, so the CMFBs
+// start from their steady state (vcm - vbcm) instead of correcting the power-on state by about
+// 10 % a conversion (review R12). rst_e goes with rf_e at full rate only (at half rate the pair
+// output is OTA_o's, through br). The preset ends at a conversion boundary, where share and
+// reset fall together; the normal windows follow.
+//
 // valid. Low after reset for PON_CONV + 3 conversions (bias settling, then pipeline fill), and
 // after a mode change for the new mode's fill (3 conversions at full rate, 2 at half rate) plus
 // WAKE_CONV conversions on a change to full rate (the even OTAs wake from power-down). Both
@@ -213,15 +221,27 @@ module ossrac_ctrl #(
 
     // ---------------------------------------------------------------- phase lines
     logic [17:0] ln_n [3];           // next value of each pair's lines
+    localparam int PRE_W = $clog2(PON_CONV + 1) + 1;
+    logic [PRE_W-1:0] pre_cnt;       // preset conversions left, the current one included
+    logic             pre_n;         // the next tick lies in the CMFB preset
+    assign pre_n = (tick_n == 4'd0) ? (pre_cnt > PRE_W'(1)) : (pre_cnt != '0);
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)                              pre_cnt <= PRE_W'(PON_CONV);
+        else if (tick_n == 4'd0 && pre_cnt != 0) pre_cnt <= pre_cnt - 1'b1;
+    end
     for (genvar k = 0; k < 3; k++) begin : g_lines
         assign ln_n[k] = pair_lines(tick_n, mode_n, k + 1);
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            {s_o, sa_o, a_o, rst_o, cm_o, st_o}                    <= '0;
+            {s_o, sa_o, a_o, st_o}                                  <= '0;
             // the lines of tick 0 at full rate, so the first edge makes no strobe rise
-            {s_e, sa_e, a_e, af_e, cm_e}                            <= '0;
+            {s_e, sa_e, a_e, af_e}                                  <= '0;
+            // the CMFB preset (if any) from reset on
+            rst_o <= (PON_CONV > 0) ? 3'b111 : 3'b000;
+            cm_o  <= (PON_CONV > 0) ? 3'b111 : 3'b000;
+            cm_e  <= (PON_CONV > 0) ? 3'b111 : 3'b000;
             rst_e <= 3'b111;             // tick 0 at full rate: the even OTAs held in reset
             rf_e  <= 3'b111;
             {x_e, f_e, br}                                          <= '0;
@@ -249,6 +269,13 @@ module ossrac_ctrl #(
                 x_e[k]   <= ln_n[k][X_E];
                 f_e[k]   <= ln_n[k][F_E];
                 br[k]    <= ln_n[k][BR];
+                if (pre_n) begin
+                    rst_o[k] <= 1'b1;
+                    cm_o[k]  <= 1'b1;
+                    rf_e[k]  <= 1'b1;
+                    cm_e[k]  <= 1'b1;
+                    rst_e[k] <= ~mode_n;
+                end
             end
             // even OTAs: on at full rate, changing with br at the mode boundary (R12)
             pdb_e <= ~mode_n;

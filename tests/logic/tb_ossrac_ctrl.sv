@@ -49,7 +49,7 @@ module tb_ossrac_ctrl;
     always #(tclk / 2.0) clk = ~clk;
 
     // ------------------------------------------------------------------ failure bookkeeping
-    localparam int NR = 26;
+    localparam int NR = 27;
     int rule_cnt [NR];
     int failures = 0;
     function automatic string rule_name(input int r);
@@ -79,6 +79,7 @@ module tb_ossrac_ctrl;
             22: return "amplify line rose without the OTA's reset in the tick before (R18)";
             23: return "break before make: x_o and x_e, or CMFB refresh and share, meet on an edge";
             24: return "pdb_e high while br closed (R12)";
+            25: return "CMFB preset missing in the first PON_CONV conversions after reset (R12)";
             default: return "other";
         endcase
     endfunction
@@ -141,6 +142,15 @@ module tb_ossrac_ctrl;
     function automatic bit bias_ok();
         return rst_n && ($realtime - t_rst_rise >= PON_CONV * T_CONV_FULL);
     endfunction
+    // CMFB preset (R12): surely on within PON_CONV full-rate conversions of reset, a tick of
+    // margin; possibly on up to PON_CONV half-rate conversions (the mode may change at the first
+    // wrap). Rules 4, 7 and 11 (refresh with share, share and reset in amplify) wait for its end.
+    function automatic bit pre_sure();
+        return !rst_n || ($realtime - t_rst_rise < PON_CONV * T_CONV_FULL - 6.25);
+    endfunction
+    function automatic bit pre_maybe();
+        return !rst_n || ($realtime - t_rst_rise < 2 * PON_CONV * T_CONV_FULL + 12.5);
+    endfunction
     function automatic bit even_ok();
         return pdb_e && ($realtime - t_pdb_rise >= WAKE_CONV * T_CONV_FULL);
     endfunction
@@ -178,7 +188,10 @@ module tb_ossrac_ctrl;
             if ((sa_o[k] && !s_o[k]) || (sa_e[k] && !s_e[k])) fail(2, $sformatf("pair %0d", k + 1));
             if ((p_s_o[k] && !s_o[k] && p_sa_o[k]) || (p_s_e[k] && !s_e[k] && p_sa_e[k]))
                 fail(3, $sformatf("pair %0d", k + 1));
-            if ((rst_o[k] && cm_o[k]) || (rf_e[k] && cm_e[k])) fail(4, $sformatf("pair %0d", k + 1));
+            if (pre_sure() && !(rst_o[k] && cm_o[k] && rf_e[k] && cm_e[k] && (rst_e[k] === !half)))
+                fail(25, $sformatf("pair %0d", k + 1));
+            if (!pre_maybe() && ((rst_o[k] && cm_o[k]) || (rf_e[k] && cm_e[k])))
+                fail(4, $sformatf("pair %0d", k + 1));
             if (x_o[k] && x_e[k]) fail(5, $sformatf("pair %0d", k + 1));
             // R18: each OTA held in reset through the tick before its amplify phase (not at a
             // mode change, where the phase set jumps and the data is discarded)
@@ -202,7 +215,7 @@ module tb_ossrac_ctrl;
                     || af_e[k] !== a_e[k])
                     fail(6, $sformatf("pair %0d", k + 1));
             end else begin
-                if (rst_e[k] || cm_e[k] || af_e[k] || !rf_e[k] || x_e[k] !== a_e[k]
+                if (rst_e[k] || (cm_e[k] && !pre_maybe()) || af_e[k] || !rf_e[k] || x_e[k] !== a_e[k]
                     || f_e[k] !== a_e[k])
                     fail(7, $sformatf("pair %0d", k + 1));
                 if (!p_x_e[k] && x_e[k] && !p_rst_o[k]) fail(8, $sformatf("pair %0d", k + 1));
@@ -217,15 +230,15 @@ module tb_ossrac_ctrl;
                 fail(10, $sformatf("pair %0d", k + 1));
             // amplify configurations
             // (the CMFB's share phase lies inside the amplify slots, a tick clear of reset)
-            if (a_o[k] && !(x_o[k] && !x_e[k] && !rst_o[k] && !s_o[k] && !sa_o[k]))
+            if (a_o[k] && !(x_o[k] && !x_e[k] && (!rst_o[k] || pre_maybe()) && !s_o[k] && !sa_o[k]))
                 fail(11, $sformatf("pair %0d odd", k + 1));
             if (a_e[k]) begin
-                if (!half && !(af_e[k] && !rst_e[k] && !x_e[k] && !f_e[k] && pdb_e))
+                if (!half && !(af_e[k] && (!rst_e[k] || pre_maybe()) && !x_e[k] && !f_e[k] && pdb_e))
                     fail(11, $sformatf("pair %0d even full", k + 1));
-                if (half && !(x_e[k] && f_e[k] && !x_o[k] && !a_o[k] && !rst_o[k] && br[k]))
+                if (half && !(x_e[k] && f_e[k] && !x_o[k] && !a_o[k] && (!rst_o[k] || pre_maybe()) && br[k]))
                     fail(11, $sformatf("pair %0d even half", k + 1));
             end
-            if ((cm_o[k] && !(a_o[k] || (half && a_e[k]))) || (cm_e[k] && !(a_e[k] && !half)))
+            if (!pre_maybe() && ((cm_o[k] && !(a_o[k] || (half && a_e[k]))) || (cm_e[k] && !(a_e[k] && !half))))
                 fail(11, $sformatf("pair %0d share outside amplify", k + 1));
         end
 
