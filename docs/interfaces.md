@@ -83,6 +83,10 @@ boundary where the mode changes, the edge at which br opens or closes [R12]) and
 The odd CMFB's refresh is rst_o. cm_o, cm_e, rf_e and af_e are lines the plan's list did not have:
 the CMFB needs its share phase, the even CMFB must keep refreshing while its OTA is off, and the
 Cf_e-to-output switch must be open in phase 3 (else the loop closes behind br, R2).
+CMFB preset after reset [R12]: for the first PON_CONV conversions every CMFB's refresh and share
+lines are high together (rst_o with cm_o, rf_e with cm_e; rst_e with them at full rate), so each
+sense cap sits between vcm and vbcm through the refresh caps' switches while the bias settles;
+the windows above follow from the next conversion boundary.
 
 Decisions into the logic, cmp[14:0]: cmp[2k-2] = d_lo, cmp[2k-1] = d_hi of stage k (k = 1..6),
 cmp[12] = f0, cmp[13] = f1, cmp[14] = f2.
