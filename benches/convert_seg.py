@@ -8,7 +8,7 @@ segments of K = count/S samples. Segment j is its own run from power-on (every n
 supplies up), with the input sine advanced in phase by 360 fin j K T degrees, so that the i-th
 valid code of segment j is sample j K + i of the one coherent record. Each segment's record
 starts at valid's first rise, which the logic holds back for PON_CONV + 3 conversions after
-reset: PON_CONV is set from the power-on run (benches/modes.py), so no code of the record is
+reset: PON_CONV is set from the power-on run (benches/power.py), so no code of the record is
 taken while the bias or a CMFB still settles. The codes are read by meas/codes.py and joined in
 order, then SNDR and SFDR are taken of the whole record (meas/spectrum.py).
 
@@ -57,11 +57,21 @@ def segment_phase(fin, segment, k, period):
     return (360.0 * fin * segment * k * period) % 360.0
 
 
+def conversions_before_valid(mode, pon):
+    """Conversions of the mode from its start until the one whose code is the first valid one
+    (rtl/ossrac_ctrl.sv): the CMFB preset of about pon x 100 ns (pon full-rate conversions; at
+    half rate, after the one full-rate lead conversion, ceil((pon - 1) / 2) half-rate ones),
+    then the fill (3 conversions at full rate, 2 at half rate)."""
+    if mode == "full":
+        return pon + 3
+    return -(-(pon - 1) // 2) + 2
+
+
 def segment_tstop(mode, k, pon):
-    """Simulated time of a segment: the full-rate lead, the conversions before valid rises
-    (PON_CONV + 3), one of margin, then the k codes and half a conversion to read the last."""
+    """Simulated time of a segment: the full-rate lead, the conversions before valid rises, one
+    of margin, then the k codes and half a conversion to read the last."""
     m = MODES[mode]
-    return m["lead"] * 16 * 6.25e-9 + (pon + 3 + 1 + k + 1) / m["fs"]
+    return m["lead"] * 16 * 6.25e-9 + (conversions_before_valid(mode, pon) + 1 + k + 1) / m["fs"]
 
 
 def segment_deck(mode, fin, phase_deg, tstop, header, netlist):

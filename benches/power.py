@@ -31,6 +31,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import adc_run  # noqa: E402
+import convert_seg  # noqa: E402
 
 sys.path.insert(0, adc_run.ROOT)
 from meas.codes import read_codes  # noqa: E402
@@ -66,9 +67,9 @@ SAVE = (["v(valid)"] + [f"v(dout{i})" for i in range(8)]
 
 def times(pon, wake):
     """Switch time and stop time of each run."""
-    t_sw_full = (pon + 3 + 2 + NS) * T_FULL
+    t_sw_full = (convert_seg.conversions_before_valid("full", pon) + 2 + NS) * T_FULL
     stop_full = t_sw_full + (1 + 2 + 1 + NS + 1) * T_HALF
-    t_sw_half = T_FULL + (pon + 3 + 2 + NS) * T_HALF
+    t_sw_half = T_FULL + (convert_seg.conversions_before_valid("half", pon) + 2 + NS) * T_HALF
     stop_half = t_sw_half + (1 + 3 + wake + 1 + NS + 1) * T_FULL
     return {"full": (t_sw_full, stop_full), "half": (t_sw_half, stop_half)}
 

@@ -13,10 +13,8 @@
 // The time unit only sets how ngspice's time is read by Icarus; the logic has no delays.
 `timescale 1ns/1ps
 
-module ossrac_cosim #(
-    parameter int PON_CONV  = 8,
-    parameter int WAKE_CONV = 4
-) (
+// PON_CONV and WAKE_CONV are ossrac_ctrl's own defaults (the benches read them there).
+module ossrac_cosim (
     input  logic [17:0] in,
     output logic [31:0] out_a,
     output logic [31:0] out_b,
@@ -29,7 +27,7 @@ module ossrac_cosim #(
     logic [7:0] dout;
     logic [64:0] out;
 
-    ossrac_ctrl #(.PON_CONV(PON_CONV), .WAKE_CONV(WAKE_CONV)) u_ctrl (
+    ossrac_ctrl u_ctrl (
         .clk(in[0]), .rst_n(in[1]), .mode(in[2]), .cmp(in[17:3]),
         .s_o, .sa_o, .a_o, .rst_o, .cm_o, .st_o,
         .s_e, .sa_e, .a_e, .af_e, .rst_e, .cm_e, .rf_e, .st_e,

@@ -63,7 +63,8 @@
 // ticks = 318.75 ns after the sample instant) or of conversion n+2 (half rate: 37 ticks =
 // 462.5 ns), and holds for one conversion.
 //
-// CMFB preset. For the first PON_CONV conversions after reset (while the bias settles) every
+// CMFB preset. For about PON_CONV x 100 ns after reset (PON_CONV full-rate conversions, or half
+// as many at half rate), while the bias settles, every
 // CMFB has its refresh and share lines high together and every OTA is held in reset: each
 // sense cap is then put between vcm and vbcm through the refresh caps' switches, so the CMFBs
 // start from their steady state (vcm - vbcm) instead of correcting the power-on state by about
@@ -71,11 +72,12 @@
 // output is OTA_o's, through br). The preset ends at a conversion boundary, where share and
 // reset fall together; the normal windows follow.
 //
-// valid. Low after reset for PON_CONV + 3 conversions (bias settling, then pipeline fill), and
+// valid. Low after reset until the preset has ended and the pipeline has filled (PON_CONV + 3
+// conversions at full rate; about PON_CONV x 100 ns then 2 conversions at half rate), and
 // after a mode change for the new mode's fill (3 conversions at full rate, 2 at half rate) plus
 // WAKE_CONV conversions on a change to full rate (the even OTAs wake from power-down). Both
-// delays are parameters in conversions, to be set from the transistor power-on and mode-change
-// benches (review R6). valid changes only with dout, at tick 10.
+// delays are parameters set from the transistor power-on and mode-change runs (benches/power.py,
+// review R6, R12). valid changes only with dout, at tick 10.
 //
 // Reference: "Design Approaches for Low-Power Reconfigurable Analog-to-Digital Converters"
 // (2004), section 4.3 (capacitor reuse between consecutive stages at the lower rate).
@@ -83,7 +85,7 @@
 `timescale 1ns/1ps
 
 module ossrac_ctrl #(
-    parameter int PON_CONV  = 8,   // conversions for the bias to settle after power-on
+    parameter int PON_CONV  = 14,  // conversions of CMFB preset while the bias settles (power run)
     parameter int WAKE_CONV = 4    // conversions for the even OTAs to wake (half -> full)
 ) (
     input  logic        clk,
@@ -221,13 +223,20 @@ module ossrac_ctrl #(
 
     // ---------------------------------------------------------------- phase lines
     logic [17:0] ln_n [3];           // next value of each pair's lines
+    // preset time left in full-rate conversions (100 ns), the current conversion included: a
+    // full-rate conversion takes 1 off at its end, a half-rate one 2, so the preset lasts about
+    // PON_CONV x 100 ns in either mode
     localparam int PRE_W = $clog2(PON_CONV + 1) + 1;
-    logic [PRE_W-1:0] pre_cnt;       // preset conversions left, the current one included
+    logic [PRE_W-1:0] pre_cnt;
+    logic [PRE_W-1:0] pre_step;      // what the conversion now ending takes off
     logic             pre_n;         // the next tick lies in the CMFB preset
-    assign pre_n = (tick_n == 4'd0) ? (pre_cnt > PRE_W'(1)) : (pre_cnt != '0);
+    logic             pre_end_n;     // the preset ends at this edge
+    assign pre_step  = mode_q ? PRE_W'(2) : PRE_W'(1);
+    assign pre_n     = (tick_n == 4'd0) ? (pre_cnt > pre_step) : (pre_cnt != '0);
+    assign pre_end_n = (tick_n == 4'd0) && (pre_cnt != '0) && (pre_cnt <= pre_step);
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)                              pre_cnt <= PRE_W'(PON_CONV);
-        else if (tick_n == 4'd0 && pre_cnt != 0) pre_cnt <= pre_cnt - 1'b1;
+        if (!rst_n)                     pre_cnt <= PRE_W'(PON_CONV);
+        else if (tick_n == 4'd0)        pre_cnt <= (pre_cnt > pre_step) ? pre_cnt - pre_step : '0;
     end
     for (genvar k = 0; k < 3; k++) begin : g_lines
         assign ln_n[k] = pair_lines(tick_n, mode_n, k + 1);
@@ -358,26 +367,26 @@ module ossrac_ctrl #(
     end
 
     // ---------------------------------------------------------------- output and valid
-    localparam int PON_W = $clog2(PON_CONV + 4 + 1);
+    // valid waits for the preset's end, then for the fill of the mode in force (3 conversions
+    // at full rate, 2 at half rate), as after a mode change
     localparam int FIL_W = $clog2(WAKE_CONV + 3 + 1) + 1;
-    logic [PON_W-1:0] pon_cnt;       // out ticks left before the bias has settled + fill
-    logic [FIL_W-1:0] fill_cnt;      // out ticks left after a mode change
+    logic [FIL_W-1:0] fill_cnt;      // out ticks left of a fill
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            pon_cnt  <= PON_W'(PON_CONV + 3);
             fill_cnt <= '0;
             dout     <= 8'd0;
             valid    <= 1'b0;
         end else begin
             if (switch_n)
                 fill_cnt <= mode_req ? FIL_W'(2) : FIL_W'(3 + WAKE_CONV);
+            else if (pre_end_n)
+                fill_cnt <= mode_n ? FIL_W'(2) : FIL_W'(3);
             else if (tick_n == T_OUT && fill_cnt != 0)
                 fill_cnt <= fill_cnt - 1'b1;
             if (tick_n == T_OUT) begin
                 dout  <= (sum_n > 9'd255) ? 8'd255 : sum_n[7:0];
-                valid <= (pon_cnt == 0) && (fill_cnt == 0);
-                if (pon_cnt != 0) pon_cnt <= pon_cnt - 1'b1;
+                valid <= (pre_cnt == 0) && (fill_cnt == 0);
             end
         end
     end

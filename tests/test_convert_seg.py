@@ -68,5 +68,12 @@ def test_pon_conv_missing_fails(tmp_path):
 def test_segment_length():
     # full rate: PON 8 -> valid after 11 conversions, 1 of margin, 32 codes, 1 to read: 45 x 100 ns
     assert convert_seg.segment_tstop("full", 32, 8) == pytest.approx(4.5e-6)
-    # half rate: one full-rate conversion (100 ns) first, then 200 ns conversions
-    assert convert_seg.segment_tstop("half", 16, 8) == pytest.approx(0.1e-6 + 29 * 0.2e-6)
+    # half rate: one full-rate conversion (100 ns) first; PON 14 -> preset through
+    # ceil(13 / 2) = 7 half-rate conversions, fill 2, 1 of margin, 16 codes, 1 to read
+    assert convert_seg.segment_tstop("half", 16, 14) == pytest.approx(0.1e-6 + 27 * 0.2e-6)
+
+
+def test_conversions_before_valid():
+    assert convert_seg.conversions_before_valid("full", 14) == 17
+    assert convert_seg.conversions_before_valid("half", 14) == 9
+    assert convert_seg.conversions_before_valid("half", 13) == 8

@@ -27,7 +27,7 @@
 `timescale 1ns/1ps
 
 module tb_ossrac_ctrl;
-    localparam int PON_CONV  = 8;
+    localparam int PON_CONV  = 14;
     localparam int WAKE_CONV = 4;
     localparam real T_CONV_FULL = 100.0;       // ns, one full-rate conversion
     localparam real T_SETTLE    = 37.5 - 0.01; // ns, settling window of the plan
