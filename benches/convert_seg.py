@@ -13,7 +13,8 @@ taken while the bias or a CMFB still settles. The codes are read by meas/codes.p
 order, then SNDR and SFDR are taken of the whole record (meas/spectrum.py).
 
 The runs (benches/adc_run.py) use one integration setting; a segment that ngspice stops, a
-missing data file or a short record fails the bench (non-zero exit).
+missing data file or a short record fails the bench (non-zero exit), and so does a corner left
+out by --corners (the configuration's choice of where the records run, for CI's time).
 
   python3 benches/convert_seg.py --mode full --count 128 --bin 61 --segments 4
   python3 benches/convert_seg.py --mode half --count 64 --bin 29 --segments 4
@@ -96,7 +97,13 @@ def main():
     ap.add_argument("--count", type=int, required=True)
     ap.add_argument("--bin", type=int, required=True)
     ap.add_argument("--segments", type=int, default=4)
+    ap.add_argument("--corners", nargs="+", default=None,
+                    help="simulate only at these corners; at any other the bench fails without a run")
     a = ap.parse_args()
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    if a.corners is not None and corner not in a.corners:
+        sys.exit(f"convert_seg: not run at the corner {corner or '(none)'}: this configuration runs "
+                 f"the record at {' '.join(a.corners)} only (docs/runtime.md, signoff/pending)")
     if a.count % a.segments:
         raise SystemExit("convert_seg: count must be a multiple of segments")
     m = MODES[a.mode]
