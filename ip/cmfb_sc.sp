@@ -40,6 +40,4 @@ xs1 a1 outp ph_s ph_sb vdda vssa tgate wn=0.5u wp=1u
 xs2 a2 outn ph_s ph_sb vdda vssa tgate wn=0.5u wp=1u
 xs3 b1 cmc ph_s ph_sb vdda vssa tgate wn=0.5u wp=1u
 xs4 b2 cmc ph_s ph_sb vdda vssa tgate wn=0.5u wp=1u
-* estimated wire load of cmc: about 60 um across the OTA to both load gates
-cwc cmc vssa 6f
 .ends cmfb_sc
