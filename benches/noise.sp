@@ -60,10 +60,10 @@ cw_bsp bsp vssa 8f
 cw_bsn bsn vssa 8f
 cw_bfp bfp vssa 8f
 cw_bfn bfn vssa 8f
-xdp_h bsp bhi vrefp vrefp sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xdp_l bsp blo vrefn vssa sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xdn_h bsn bhi vrefp vrefp sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xdn_l bsn blo vrefn vssa sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xdp_h bsp bhi vrefp vrefp sg13_lv_pmos w=6u l=0.13u as=1.74p ad=1.74p ps=12.58u pd=12.58u
+xdp_l bsp blo vrefn vssa sg13_lv_nmos w=6u l=0.13u as=1.74p ad=1.74p ps=12.58u pd=12.58u
+xdn_h bsn bhi vrefp vrefp sg13_lv_pmos w=6u l=0.13u as=1.74p ad=1.74p ps=12.58u pd=12.58u
+xdn_l bsn blo vrefn vssa sg13_lv_nmos w=6u l=0.13u as=1.74p ad=1.74p ps=12.58u pd=12.58u
 xd_z vcm bsp bsn vdda vssa b2on w=2u
 .ends stage0
 
@@ -74,8 +74,8 @@ xcsp tp bsp bank4
 xcfp tp bfp bank4
 xcsn tn bsn bank4
 xcfn tn bfn bank4
-xsap tp bhi vx vssa sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xsan tn bhi vx vssa sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xsap tp bhi vx vssa sg13_lv_nmos w=6u l=0.13u as=1.74p ad=1.74p ps=12.58u pd=12.58u
+xsan tn bhi vx vssa sg13_lv_nmos w=6u l=0.13u as=1.74p ad=1.74p ps=12.58u pd=12.58u
 cw_tp tp vssa 8f
 cw_tn tn vssa 8f
 cw_b1 bsp vssa 8f
@@ -107,8 +107,8 @@ cw_sp sp vssa 8f
 cw_sn sn vssa 8f
 cw_tp tp vssa 4f
 cw_tn tn vssa 4f
-xsaop tp blo vcmi vssa sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xsaon tn blo vcmi vssa sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xsaop tp blo vcmi vssa sg13_lv_nmos w=6u l=0.13u as=1.74p ad=1.74p ps=12.58u pd=12.58u
+xsaon tn blo vcmi vssa sg13_lv_nmos w=6u l=0.13u as=1.74p ad=1.74p ps=12.58u pd=12.58u
 xxep vcmi blo sn vssa sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 xxen vcmi blo sp vssa sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 xaop op bfp vdda vssa bon w=4u

@@ -9,7 +9,9 @@ stab: OTA and CMFB loop margins with stage loads, switches as drawn at their on 
 * NMOS and tgates with their gates at the rails; open switches as drawn with their gates off.
 * The pair's wire-load estimates are kept (8 fF summing and bottom-plate nodes, 4 fF odd top
 * plates, 15 fF outputs); a sub-ADC's comparator inputs are 10 fF a side (two 3 x 0.4 um gates).
-* The sizes below are copied from ip/pair_core.sp and benches/nextload.inc as of this deck.
+* The sizes below are copied from ip/pair_core.sp and benches/nextload.inc (top-plate NMOS and DAC
+* switches 6 um, as sized for slow_cold); the wire loads are the pair's earlier estimates (the
+* extracted pair's are larger: docs/failures/pair_layout_load.md).
 * Configurations (each its own copy):
 *  fo0, fo1  full rate, OTA_o amplifying its own caps (x_o closed, a_o, DAC D = 0 through the vcm
 *            bootsw2, D = +1 through the vrefp PMOS and the vrefn NMOS), loaded by the even caps
@@ -85,10 +87,10 @@ cw_bsp bsp vssa 8f
 cw_bsn bsn vssa 8f
 cw_bfp bfp vssa 8f
 cw_bfn bfn vssa 8f
-xdp_h bsp bhi vrefp vrefp sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xdp_l bsp blo vrefn vssa sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xdn_h bsn bhi vrefp vrefp sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xdn_l bsn blo vrefn vssa sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xdp_h bsp bhi vrefp vrefp sg13_lv_pmos w=6u l=0.13u as=1.74p ad=1.74p ps=12.58u pd=12.58u
+xdp_l bsp blo vrefn vssa sg13_lv_nmos w=6u l=0.13u as=1.74p ad=1.74p ps=12.58u pd=12.58u
+xdn_h bsn bhi vrefp vrefp sg13_lv_pmos w=6u l=0.13u as=1.74p ad=1.74p ps=12.58u pd=12.58u
+xdn_l bsn blo vrefn vssa sg13_lv_nmos w=6u l=0.13u as=1.74p ad=1.74p ps=12.58u pd=12.58u
 xd_z vcm bsp bsn vdda vssa b2on w=2u
 .ends stage0
 .subckt stage1 tp tn bfp bfn vcm vrefp vrefn vdda vssa
@@ -100,10 +102,10 @@ cw_bsp bsp vssa 8f
 cw_bsn bsn vssa 8f
 cw_bfp bfp vssa 8f
 cw_bfn bfn vssa 8f
-xdp_h bsp blo vrefp vrefp sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xdp_l bsp blo vrefn vssa sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xdn_h bsn bhi vrefp vrefp sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xdn_l bsn bhi vrefn vssa sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xdp_h bsp blo vrefp vrefp sg13_lv_pmos w=6u l=0.13u as=1.74p ad=1.74p ps=12.58u pd=12.58u
+xdp_l bsp blo vrefn vssa sg13_lv_nmos w=6u l=0.13u as=1.74p ad=1.74p ps=12.58u pd=12.58u
+xdn_h bsn bhi vrefp vrefp sg13_lv_pmos w=6u l=0.13u as=1.74p ad=1.74p ps=12.58u pd=12.58u
+xdn_l bsn bhi vrefn vssa sg13_lv_nmos w=6u l=0.13u as=1.74p ad=1.74p ps=12.58u pd=12.58u
 xd_z vcm bsp bsn vdda vssa b2off w=2u
 .ends stage1
 * the even caps sampling node op/on (both bottom plates of a side on one bootsw2 4 um), top
@@ -116,8 +118,8 @@ xcsp tp bsp bank4
 xcfp tp bfp bank4
 xcsn tn bsn bank4
 xcfn tn bfn bank4
-xsap tp bhi vx vssa sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xsan tn bhi vx vssa sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xsap tp bhi vx vssa sg13_lv_nmos w=6u l=0.13u as=1.74p ad=1.74p ps=12.58u pd=12.58u
+xsan tn bhi vx vssa sg13_lv_nmos w=6u l=0.13u as=1.74p ad=1.74p ps=12.58u pd=12.58u
 cw_tp tp vssa 8f
 cw_tn tn vssa 8f
 cw_b1 bsp vssa 8f
@@ -132,8 +134,8 @@ xcsp tp bsp bank4
 xcfp tp bfp bank4
 xcsn tn bsn bank4
 xcfn tn bfn bank4
-xsap tp blo vx vssa sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xsan tn blo vx vssa sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xsap tp blo vx vssa sg13_lv_nmos w=6u l=0.13u as=1.74p ad=1.74p ps=12.58u pd=12.58u
+xsan tn blo vx vssa sg13_lv_nmos w=6u l=0.13u as=1.74p ad=1.74p ps=12.58u pd=12.58u
 cw_tp tp vssa 8f
 cw_tn tn vssa 8f
 cw_b1 bsp vssa 8f
@@ -223,8 +225,8 @@ cw_sp sp vssa 8f
 cw_sn sn vssa 8f
 cw_tp tp vssa 4f
 cw_tn tn vssa 4f
-xsaop tp blo vcmi vssa sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xsaon tn blo vcmi vssa sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xsaop tp blo vcmi vssa sg13_lv_nmos w=6u l=0.13u as=1.74p ad=1.74p ps=12.58u pd=12.58u
+xsaon tn blo vcmi vssa sg13_lv_nmos w=6u l=0.13u as=1.74p ad=1.74p ps=12.58u pd=12.58u
 xxep vcmi blo sn vssa sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 xxen vcmi blo sp vssa sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 xaop op bfp vdda vssa bon w=4u
@@ -263,8 +265,8 @@ xbrn on fn blo bhi vdda vssa tgate wn=4u wp=8u
 xo tn tp op on vb vcmi vcm ib blo bhi bhi blo vdda vssa otap
 cw_tp tp vssa 8f
 cw_tn tn vssa 8f
-xsaep tp blo vcmi vssa sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xsaen tn blo vcmi vssa sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xsaep tp blo vcmi vssa sg13_lv_nmos w=6u l=0.13u as=1.74p ad=1.74p ps=12.58u pd=12.58u
+xsaen tn blo vcmi vssa sg13_lv_nmos w=6u l=0.13u as=1.74p ad=1.74p ps=12.58u pd=12.58u
 xxep tp blo vcmi vssa sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 xxen tn blo vcmi vssa sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 xafp op bfp vdda vssa bon w=4u
@@ -312,8 +314,8 @@ xxep tpe bhi sn vssa sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.5
 xxen tne bhi sp vssa sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 cw_tpe tpe vssa 8f
 cw_tne tne vssa 8f
-xsaep tpe blo vcmi vssa sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xsaen tne blo vcmi vssa sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xsaep tpe blo vcmi vssa sg13_lv_nmos w=6u l=0.13u as=1.74p ad=1.74p ps=12.58u pd=12.58u
+xsaen tne blo vcmi vssa sg13_lv_nmos w=6u l=0.13u as=1.74p ad=1.74p ps=12.58u pd=12.58u
 xfep op bfp vdda vssa bon w=4u
 xfen on bfn vdda vssa bon w=4u
 xafp pop bfp vdda vssa boff w=4u
@@ -328,8 +330,8 @@ xxon tno blo sp vssa sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.5
 xoc tpo tno bop bon vcm vrefp vrefn vdda vssa stage0
 xaop op bop vdda vssa boff w=4u
 xaon on bon vdda vssa boff w=4u
-xsaop tpo blo vcmi vssa sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xsaon tno blo vcmi vssa sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xsaop tpo blo vcmi vssa sg13_lv_nmos w=6u l=0.13u as=1.74p ad=1.74p ps=12.58u pd=12.58u
+xsaon tno blo vcmi vssa sg13_lv_nmos w=6u l=0.13u as=1.74p ad=1.74p ps=12.58u pd=12.58u
 cw_tpo tpo vssa 4f
 cw_tno tno vssa 4f
 r1 tpo vssa 1e12
@@ -361,8 +363,8 @@ cw_sp sp vssa 8f
 cw_sn sn vssa 8f
 cw_tp tp vssa 4f
 cw_tn tn vssa 4f
-xsaop tp bhi vcmi vssa sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xsaon tn bhi vcmi vssa sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xsaop tp bhi vcmi vssa sg13_lv_nmos w=6u l=0.13u as=1.74p ad=1.74p ps=12.58u pd=12.58u
+xsaon tn bhi vcmi vssa sg13_lv_nmos w=6u l=0.13u as=1.74p ad=1.74p ps=12.58u pd=12.58u
 xoc tp tn bfp bfn vcm vrefp vrefn vdda vssa stage0
 rin1 vcm pin1 1k
 rin2 vcm pin2 1k

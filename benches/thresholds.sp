@@ -7,9 +7,10 @@ thresholds: sub-ADC and flash comparator thresholds, with the residue CM shifted
 * low, so the sub-ADC's latches pass its comparators' bits (hi: above +VR/4; lo: below -VR/4).
 * The input comes through 1 kOhm a side onto 0.6 pF and ramps from -0.25 to +0.25 V differential
 * over 12.5 us, 2 mV a strobe (the RC lags the ramp by 0.1 uV), twice: first at CM vcm + cmdev,
-* then at vcm - cmdev. cmdev is the largest stage output CM deviation from vcm that the chain
-* gives at any corner (chain CM run, review R13), so the thresholds include the CM shift the
-* flash and the sub-ADCs really see; the ladder stays at 0.60 V.
+* then at vcm - cmdev. cmdev = 10 mV: the largest steady stage output CM deviation from vcm in
+* the whole converter's power run at tt (stage 2 at -8.1 mV, full rate; benches/power.py), with
+* a little room; the chain run at every corner (review R13) is to replace it. So the thresholds
+* include the CM shift the flash and the sub-ADCs see; the ladder stays at 0.60 V.
 * Each threshold is the input at the first strobe whose decision flips, less half a step
 * (1 mV): known within +-1 mV.
 * Figures (schematic; with mismatch the run is one sample of the kit's statistics):
@@ -25,7 +26,7 @@ rrp vrp0 vrefp 10
 rrn vrn0 vrefn 10
 rcm vcm0 vcm 10
 xref vrefp vrefn vcm t0 t1 t2 t3 t4 0 refnet
-.param cmdev=0.02
+.param cmdev=0.01
 .param cm1={0.6+cmdev} cm2={0.6-cmdev}
 * pass 1: 0.1 to 12.6 us at cm1; back to -0.25 V and cm2 by 12.7 us; pass 2: 12.85 to 25.35 us
 vsp sp 0 pwl(0 {cm1-0.125} 0.1u {cm1-0.125} 12.6u {cm1+0.125} 12.7u {cm2-0.125} 12.85u {cm2-0.125} 25.35u {cm2+0.125})
