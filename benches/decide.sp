@@ -1,8 +1,8 @@
 decide: 1.5-bit sub-ADC decision time and code/DAC agreement [R7]
 * One subadc15 on the refnet ladder (thp = t3, thn = t1: thresholds +-80 mV differential), its
 * strobe and amp from drv buffers fed by 100 ps logic edges, at the plan's full-rate timing:
-* conversion period 100 ns, strobe high at ticks [7, 8) (43.75 to 50 ns), amp high at [9, 16)
-* (56.25 to 100 ns). The input comes through 1 kOhm a side onto 0.6 pF (a stage's sampled
+* conversion period 100 ns, strobe high at ticks [7, 16) (43.75 to 100 ns, as the logic holds it:
+* from sa's fall to the amplify line's fall), amp high at [9, 16) (56.25 to 100 ns). The input comes through 1 kOhm a side onto 0.6 pF (a stage's sampled
 * bottom plates, Cs + Cf = 8 units a side) and steps at the start of each conversion, CM 0.60 V, differential vid:
 *   k  vid                 expected D   purpose
 *   0  +80 mV + 10 uV      (either)     hi comparator decision time, 10 uV above its threshold
@@ -19,7 +19,9 @@ decide: 1.5-bit sub-ADC decision time and code/DAC agreement [R7]
 * Figures (schematic):
 *   t_decide_ns        worst time from the strobe's rise (at the sub-ADC's pin, vddd/2) until the
 *                      deciding comparator's StrongARM outputs om/op are vdd/2 apart (its set
-*                      PMOS then on; the output latch adds about 0.05 ns), over conversions 0 to 9
+*                      PMOS then on; the output latch adds about 0.05 ns), over conversions 0 to 9;
+*                      it includes the sub-ADC's kickback delay (subadc15.sp). Each conversion's
+*                      measure starts from a sentinel; if any fails, no figure is printed.
 *   code_dac_mismatch  1 if in any amp phase the latched d_hi/d_lo differ from the select that
 *                      was on (sh, sl, sz, sampled early and late in the phase and checked for
 *                      glitches), or if d_hi/d_lo change within the phase; else 0
@@ -51,7 +53,7 @@ rsn sn inn 1k
 csp inp 0 0.6p
 csn inn 0 0.6p
 * logic edges (100 ps, as from the logic's bridge) into drv buffers
-vst stl 0 pulse(0 {vddd} 43.75n 100p 100p 6.15n 100n)
+vst stl 0 pulse(0 {vddd} 43.75n 100p 100p 56.15n 100n)
 vam aml 0 pulse(0 {vddd} 56.25n 100p 100p 43.65n 100n)
 xds stl strobe strobeb vddd 0 drv n=1
 xda aml amp ampb vddd 0 drv n=1
@@ -71,10 +73,16 @@ cdl d_lo 0 5f
 .option method=gear reltol=1e-4
 .save v(strobe) v(amp) v(d_hi) v(d_lo) v(sh) v(shb) v(sl) v(slb) v(sz) v(szb) v(vdda) v(vddd)
 + v(xdut.hi) v(xdut.hib) v(xdut.lo) v(xdut.lob) i(vda) i(vdd)
-+ v(xdut.xh.om) v(xdut.xh.op) v(xdut.xl.om) v(xdut.xl.op)
++ v(xdut.xh.om) v(xdut.xh.op) v(xdut.xl.om) v(xdut.xl.op) v(xdut.sd)
 .tran 0.1n 1000n
 .control
 run
+let nbad = 0
+let tlast = time[length(time) - 1]
+if tlast lt 999.9e-9
+  echo "decide: the run stopped at $&tlast s"
+  let nbad = 1
+end
 meas tran vsa find v(vdda) at=1n
 meas tran vsd find v(vddd) at=1n
 let vha = vsa/2
@@ -86,18 +94,28 @@ let tworst = 0
 let k = 0
 while k lt 10
   let ts = k*100n + 40n
+  let tdk = 1
   if (k gt 3) and (k lt 8)
     meas tran tdk trig v(strobe) val=$&vhd rise=1 td=$&ts targ decl val=$&vha rise=1 td=$&ts
   else
     meas tran tdk trig v(strobe) val=$&vhd rise=1 td=$&ts targ dech val=$&vha rise=1 td=$&ts
   end
-  let tdn = tdk*1e9
-  echo "conversion $&k decision time ns = $&tdn"
-  if tdn gt tworst
-    let tworst = tdn
+  if tdk gt 0.5
+    let nbad = nbad + 1
+    echo "conversion $&k: decision time not measured"
+  else
+    let tdn = tdk*1e9
+    echo "conversion $&k decision time $&tdn ns"
+    if tdn gt tworst
+      let tworst = tdn
+    end
   end
   let k = k + 1
 end
+* kickback delay: strobe at the pin to the comparators' clock inside the sub-ADC (vddd/2 each)
+let tkd = 1
+meas tran tkd trig v(strobe) val=$&vhd rise=1 td=40n targ v(xdut.sd) val=$&vhd rise=1 td=40n
+echo "kickback delay (strobe pin to comparator clock) $&tkd s"
 * code/DAC agreement: in each amp phase sample the bits and selects early (1.5 ns after amp's
 * rise) and late (0.5 ns before its fall); look for select glitches in the first 3 ns
 let mism = 0
@@ -158,9 +176,13 @@ end
 meas tran qa integ i(vda) from=100n to=1000n
 meas tran qd integ i(vdd) from=100n to=1000n
 let efj = -(qa*vsa + qd*vsd)/9*1e15
-echo "t_decide_ns = $&tworst"
-echo "code_dac_mismatch = $&mism"
-echo "d_errors = $&derr"
-echo "e_subadc_fj = $&efj"
+if nbad gt 0
+  echo "decide: $&nbad measures failed; no figure printed"
+else
+  echo "t_decide_ns = $&tworst"
+  echo "code_dac_mismatch = $&mism"
+  echo "d_errors = $&derr"
+  echo "e_subadc_fj = $&efj"
+end
 .endc
 .end

@@ -21,6 +21,14 @@ xmon g gp ct ct sg13_lv_pmos w=1.5u l=0.13u as=0.435p ad=0.435p ps=3.58u pd=3.58
 * gp up to ct while off (gated by g), down to cb while on (gated by en)
 xmgu gp g ct ct sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 xmgd gp en cb vssa sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+* gp up at turn-off, as soon as enb rises: otherwise gp floats from en's fall (mgd off) until
+* g has fallen a VT below ct (mgu on), held only by mon's gate capacitance, and mon keeps ct
+* joined to g against mo1/mo2 meanwhile. With gp floating, ngspice's Newton iteration threw
+* the cell's nodes to tens of volts at a turn-off and the run stopped ('timestep too small',
+* review R16, docs/failures/vrefp_timestep.md). It takes gp to vdda - VT, mgu then to ct.
+* Off while the switch is on (gate 0, gp at va, no oxide above vdda) and when off (gp = vdda).
+* Minimum width: it meets mgd for one drv inverter delay (about 20 ps) at turn-off.
+xmgk gp enb vdda vssa sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 * on: cb to the input a, gated by g (bootstrapped itself)
 xmb cb g a vssa sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 * off: g to ground through a cascode held at vdda, so no drain sees more than vdda

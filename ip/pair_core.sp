@@ -24,9 +24,10 @@
 * vcmi (about 0.375 V, near the low rail) are plain NMOS; br, held closed for the whole half-rate
 * mode, is a wide transmission gate; the DAC's vrefp switches are PMOS, its vrefn switches NMOS.
 *
-* Wire loads (estimates, schematic): summing nodes 8 fF (short, shielded over the arrays), the
-* odd top plates 4 fF more (behind x_o), bottom-plate nodes 8 fF (wire, and about 0.5 fF a unit
-* of bottom plate to substrate), OTA outputs 15 fF (they run to the next stage).
+* Wire loads: none in this netlist (the kit's LVS takes no ideal elements). The drawn pair
+* (layout/pair_core.py) extracted gives them: OTA_o outputs about 115 fF, bottom plates 70 to
+* 100 fF, summing nodes 33 to 69 fF (docs/failures/pair_layout_load.md); decks that simulate this
+* schematic see none.
 .subckt pair_core inp inn eop eon outp outn
 + s_o s_ob sa_o sa_ob a_o a_ob rst_o rst_ob cm_o cm_ob
 + s_e s_eb sa_e sa_eb af_e af_eb rst_e rst_eb cm_e cm_eb rf_e rf_eb
@@ -78,22 +79,30 @@ xcfon4 tno bfon cap_cmim w=7.0e-6 l=7.0e-6
 xso_p inp bsop bfop s_o s_ob vdda vssa bootsw2 w=4u
 xso_n inn bson bfon s_o s_ob vdda vssa bootsw2 w=4u
 * advanced top-plate sampling to vcmi (0.375 V at tt, near the low rail): plain NMOS, gate at
-* vddd, about 0.8 V of Vgs; w = 2 um: the top plates see only the charge of their own caps, and
-* the switch's injection is common mode.
-xsaop tpo sa_o vcmi vssa sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xsaon tno sa_o vcmi vssa sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+* vddd. w = 6 um: 0.81 kOhm at slow_cold with vcmi at 0.45 V (2 um was 3.3 kOhm: stage-1 tau
+* about 2.7 ns against the 2 ns budget, review "Lesser"); with the 1 kOhm source and the
+* bootstrapped bottom-plate switch the stage-1 tau is now about (1 + 0.3 + 0.8) kOhm x 0.6 pF
+* = 1.3 ns at slow_cold. Its channel charge (about 3 fC at tt) is three times that of 2 um,
+* about 2.5 mV of common mode on 0.6 pF when it opens; it is equal on both sides, so the
+* difference is only the mismatch share.
+xsaop tpo sa_o vcmi vssa sg13_lv_nmos w=6u l=0.13u as=1.74p ad=1.74p ps=12.58u pd=12.58u
+xsaon tno sa_o vcmi vssa sg13_lv_nmos w=6u l=0.13u as=1.74p ad=1.74p ps=12.58u pd=12.58u
 * amplify: Cf_o bottom plates to the OTA_o outputs (in the loop: w = 4 um keeps its pole far)
 xaop eop bfop a_o a_ob vdda vssa bootsw w=4u
 xaon eon bfon a_o a_ob vdda vssa bootsw w=4u
 * DAC: Cs_o bottom plates. p side: vrefp (D=+1) PMOS, vrefn (D=-1) NMOS; n side opposite;
-* vcm (D=0) both sides on one bootstrap. 2 um PMOS / 1 um NMOS: R_on under 1 kOhm, tau < 0.3 ns.
+* vcm (D=0) both sides on one bootstrap. 6 um PMOS and 6 um NMOS, sized at slow_cold (ngspice
+* operating point, 10 mV across): PMOS 2 um 3.1 kOhm, NMOS 1 um 7.0 kOhm, 3 um 1.8 kOhm; at
+* 6 um about 1.05 and 1.2 kOhm, R_on Cs = 0.3 to 0.35 ns against the OTA's settling in the loop.
+* Their channel charge goes to the bottom plates while a reference drives them (turn-on) or after
+* the next stage has sampled (turn-off at amplify's end): it does not reach the residue.
 * The vrefp PMOS sit in an n-well of their own tied to vrefp (bulk = source): no body effect, and
 * with the well at vdda ngspice stopped at vrefp ('timestep too small') once the switch carried
 * no current (docs/failures/vrefp_timestep.md).
-xdpo_h bsop shbo vrefp vrefp sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xdpo_l bsop slo vrefn vssa sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xdno_h bson slbo vrefp vrefp sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xdno_l bson sho vrefn vssa sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xdpo_h bsop shbo vrefp vrefp sg13_lv_pmos w=6u l=0.13u as=1.74p ad=1.74p ps=12.58u pd=12.58u
+xdpo_l bsop slo vrefn vssa sg13_lv_nmos w=6u l=0.13u as=1.74p ad=1.74p ps=12.58u pd=12.58u
+xdno_h bson slbo vrefp vrefp sg13_lv_pmos w=6u l=0.13u as=1.74p ad=1.74p ps=12.58u pd=12.58u
+xdno_l bson sho vrefn vssa sg13_lv_nmos w=6u l=0.13u as=1.74p ad=1.74p ps=12.58u pd=12.58u
 xdo_z vcm bsop bson szo szbo vdda vssa bootsw2 w=2u
 * x_o: odd top plates to OTA_o inputs (p-side caps to inn = sgon). Both sides sit at vcmi, so a
 * plain NMOS with its gate at vddd serves; it must be static: x_o is held closed through the whole
@@ -124,16 +133,16 @@ xcfen4 tne bfen cap_cmim w=7.0e-6 l=7.0e-6
 * sampling OTA_o's output
 xse_p eop bsep bfep s_e s_eb vdda vssa bootsw2 w=4u
 xse_n eon bsen bfen s_e s_eb vdda vssa bootsw2 w=4u
-xsaep tpe sa_e vcmi vssa sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xsaen tne sa_e vcmi vssa sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xsaep tpe sa_e vcmi vssa sg13_lv_nmos w=6u l=0.13u as=1.74p ad=1.74p ps=12.58u pd=12.58u
+xsaen tne sa_e vcmi vssa sg13_lv_nmos w=6u l=0.13u as=1.74p ad=1.74p ps=12.58u pd=12.58u
 * full-rate feedback: Cf_e bottom plates to the pair output (OTA_e)
 xafp outp bfep af_e af_eb vdda vssa bootsw w=4u
 xafn outn bfen af_e af_eb vdda vssa bootsw w=4u
 * DAC of Cs_e
-xdpe_h bsep shbe vrefp vrefp sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xdpe_l bsep sle vrefn vssa sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xdne_h bsen slbe vrefp vrefp sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xdne_l bsen she vrefn vssa sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xdpe_h bsep shbe vrefp vrefp sg13_lv_pmos w=6u l=0.13u as=1.74p ad=1.74p ps=12.58u pd=12.58u
+xdpe_l bsep sle vrefn vssa sg13_lv_nmos w=6u l=0.13u as=1.74p ad=1.74p ps=12.58u pd=12.58u
+xdne_h bsen slbe vrefp vrefp sg13_lv_pmos w=6u l=0.13u as=1.74p ad=1.74p ps=12.58u pd=12.58u
+xdne_l bsen she vrefn vssa sg13_lv_nmos w=6u l=0.13u as=1.74p ad=1.74p ps=12.58u pd=12.58u
 xde_z vcm bsep bsen sze szbe vdda vssa bootsw2 w=2u
 * OTA_e reset (full rate)
 xrste outp outn rst_e rst_eb vdda vssa bootsw w=2u
@@ -151,23 +160,4 @@ xfen eon bfen f_e f_eb vdda vssa bootsw w=4u
 xbrp eop outp br brb vdda vssa tgate wn=4u wp=8u
 xbrn eon outn br brb vdda vssa tgate wn=4u wp=8u
 
-* ---------------- estimated wire loads
-cw_sgop sgop vssa 8f
-cw_sgon sgon vssa 8f
-cw_tpo tpo vssa 4f
-cw_tno tno vssa 4f
-cw_tpe tpe vssa 8f
-cw_tne tne vssa 8f
-cw_bsop bsop vssa 8f
-cw_bfop bfop vssa 8f
-cw_bson bson vssa 8f
-cw_bfon bfon vssa 8f
-cw_bsep bsep vssa 8f
-cw_bfep bfep vssa 8f
-cw_bsen bsen vssa 8f
-cw_bfen bfen vssa 8f
-cw_eop eop vssa 15f
-cw_eon eon vssa 15f
-cw_outp outp vssa 15f
-cw_outn outn vssa 15f
 .ends pair_core

@@ -4,8 +4,9 @@
 * rise of their stage's amplify line and drive the DAC switches from those latched bits [R7];
 * d_hi/d_lo go back to the logic.
 * Lines and their use: docs/interfaces.md. The strobes take a larger driver (n = 4): each strobe
-* runs two StrongARM tails, and its extra inverter delay (about 30 ps) keeps the comparator's
-* kickback after the top-plate switch has opened.
+* runs the sub-ADC's delay inverter. The comparators' kickback comes after the top-plate switch
+* has opened through the sub-ADC's own kickback delay (about 0.55 ns at tt, 0.6 ns at slow_cold,
+* ip/subadc15.sp), not through this driver.
 .subckt stage_pair inp inn outp outn
 + s_o sa_o a_o rst_o cm_o st_o s_e sa_e a_e af_e rst_e cm_e rf_e st_e x_o x_e f_e br pdb_e
 + dho dlo dhe dle t1 t3 vrefp vrefn vcm ib_o ib_e vdda vddd vssa

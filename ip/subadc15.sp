@@ -1,4 +1,4 @@
-* subadc15: 1.5-bit sub-ADC of one pipeline stage, with the DAC selects latched once [R7] (68 devices)
+* subadc15: 1.5-bit sub-ADC of one pipeline stage, with the DAC selects latched once [R7] (72 devices)
 *
 * Two StrongARMs (strongarm.sp, 17 devices each) strobed by `strobe`: xh at +VR/4 (refp = thp,
 * refn = thn) and xl at -VR/4 (refp = thn, refn = thp). The top level ties thp = t3 (0.64 V),
@@ -21,9 +21,24 @@
 * Logic on vddd, comparators on vdda. Power-on: the latches follow hi/lo while amp is low;
 * decks give .ic on the comparator outputs hi hib lob lo where they need a defined start.
 .subckt subadc15 inp inn thp thn strobe amp d_hi d_lo sh shb sl slb sz szb vdda vssa vddd
+* ---- kickback delay: the strobe reaches the comparators through two inverters, the first with
+* long channels, so they evaluate well after the stage's top-plate switch has opened. The logic
+* raises the strobe on the same edge as sa falls (tick 7 or 15); without a delay the two drivers
+* race within about 0.1 ns, and a comparator that regenerates while the top plates are still on
+* vcmi kicks its input (the sampled bottom plates, through its input devices' gate charge) into
+* the sample. The top-plate NMOS is off once its gate falls below about vcmi + VT, within about
+* 0.1 ns of the edge; the delay is about 0.45 ns at tt (first inverter: about 10 fF of second-
+* inverter gate from about 20 uA), longer at slow_cold, and all of it counts in the decision
+* time from the strobe at this cell's pin (decide bench). The kick after the top plates opened
+* moves only the bottom plates, which their sampling switch restores before it opens a tick later.
+xmd1 sdb strobe vddd vddd sg13_lv_pmos w=0.6u l=1.5u as=0.174p ad=0.174p ps=1.78u pd=1.78u
+xmd2 sdb strobe vssa vssa sg13_lv_nmos w=0.3u l=1.5u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+* second inverter: drives both comparators' tails and reset PMOS (about 30 fF), edge near 60 ps
+xmd3 sd sdb vddd vddd sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xmd4 sd sdb vssa vssa sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 * ---- comparators (sizes in strongarm.sp: about 7 mV offset sigma, budget 10 mV)
-xh inp inn thp thn strobe hi hib vdda vssa strongarm
-xl inp inn thn thp strobe lob lo vdda vssa strongarm
+xh inp inn thp thn sd hi hib vdda vssa strongarm
+xl inp inn thn thp sd lob lo vdda vssa strongarm
 * wire loads: the two comparators sit side by side, outputs about 20 um long
 cwhi hi vssa 1f
 cwlo lo vssa 1f

@@ -1,40 +1,74 @@
-# 'Timestep too small', trouble at vrefp
+# 'Timestep too small', trouble at vrefp (review R16)
 
-Seen: settle (at every corner), the convert segments and the power run stopped with "Timestep too
-small ... trouble with node vrefp" (or "cause unrecorded" in the co-simulated runs), with gear
-and with the trapezoidal method, at reltol 1e-3 and 1e-4, and with backward Euler.
+Seen: settle (every corner), the convert segments, the power run and the six-stage chain stopped
+with "Timestep too small ... timestep = 2.5e-21: trouble with node "vrefp"" at switching events,
+with gear and trapezoidal integration, either solver, reltol 1e-3 and 1e-4; `.option
+rshunt=1e10` moved or cleared some of the stops, 1e12, minbreak and KLU did not. Earlier tries
+(the ladder's rppd as ideal resistors, the reference decaps ideal or removed, the vrefp PMOS in
+their own n-well) moved the stops without curing them.
 
-Tried, on failing settle runs (schematic, copies outside the repository):
-- the ladder's rppd replaced by ideal resistors: ran through in one case, stopped in another;
-- the 7.5 pF MIM decaps on vrefp, vrefn and vcm replaced by ideal capacitors, or removed: ran
-  through in one case; with them removed, settle still stopped at tt;
-- reltol 1e-4: ran through in one case, stopped in others;
-- the DAC's vrefp PMOS switches with their bulk on vrefp (own n-well) instead of vdda, or with an
-  NMOS beside each: ran through the point where the same deck stopped at 76 ns.
+## What the stop is
+- vrefp is only the first node ngspice tests. With `set ngdebug` the failing step prints
+  "non-convergence, node vrefp is nan": the whole solution is NaN, and vrefp is the first free
+  node in ngspice's order (it follows vdda, vddd and the source node vrp).
+- The NaN never leaves. The kit's MOS are PSP through OSDI; an OSDI device takes its voltages from
+  the last Newton iterate (ngspice's osdiload.c passes CKTrhsOld as prev_solve) and has no
+  voltage limiting (PSP103 has no $limit). After a failed iteration ngspice cuts the step by 8 and
+  starts again from that iterate, so a NaN iterate is read again at every smaller step, down to
+  2.5e-21 s. Smaller steps cannot cure it; any change of circuit or options moves the first bad
+  iterate, hence stops that "move with anything".
+- Where the first bad iterate comes from: ngspice run under gdb with a preloaded library that
+  traps floating-point invalid operations (feenableexcept(FE_INVALID)), and a gdb breakpoint on
+  PSP's eval that prints the iterate (prev_solve) of each Newton iteration of the failing step
+  (settle at tt, schematic, copies outside the repository, the circuit before the R13 OTA change):
+  - real-time run, stop at 139 ns: the first iteration was sane; the second put the half-rate
+    pair's even sampling bootstrap (xse_p) at gp = -22 V, ct = -9.8 V, g = +7.1 V, 1.9 ns after
+    its turn-off edge; later iterations threw its twin (xse_n) to -9957 V, then every node.
+    The first invalid operation was then inside PSP's eval, on values of 1e7 V.
+  - stretched run (20 ns steps), stop at 2.05 us: the first wild nodes were OTA_o's booster output
+    gcn (-4.2 V) and its input-pair drain xn (+102 V) in the full-rate pair, in the tick after
+    amp1 where OTA_o has neither feedback nor reset (tick 0), with a 20 ns step.
 
-Cause (as far as these runs show): the Newton iteration at vrefp, the node the bench drives
-through 10 Ohm, failed while a vrefp PMOS switch, its well at vdda (0.44 V above its source),
-conducted with almost no voltage across it.
+## Cause
+1. bootsw / bootsw2: at turn-off, gp (the gate of mon, the PMOS that joins ct to g) floats from
+   en's fall (mgd off) until g has fallen a VT below ct (mgu on). It is held only by mon's gate
+   capacitance, whose charge changes steeply with its voltage there, and mon keeps ct joined to g
+   against mo1/mo2 meanwhile (g sat at 0.2 to 0.3 V for about 1 ns at tt). A Newton step on a
+   node held by a nonlinear capacitance alone, with no limiting, overshoots by volts, and PSP
+   then returns currents that throw the cell further.
+2. The stretched reference run took 20 ns steps through OTA_o's open-loop tick, where the OTA's
+   inner nodes swing through their nonlinear regions.
 
-Fix: the vrefp PMOS switches sit in an n-well tied to vrefp (ip/pair_core.sp). The reference
-decaps stay out of refnet: fed by the bench through 10 Ohm, the references settle the DAC's charge
-steps with a time constant near 20 ps without them (ip/refnet.sp).
+## Fix
+1. A defined path for gp at turn-off: xmgk, an NMOS from vdda to gp gated by enb (0.3 um, off
+   while the switch is on: gate 0, gp at va; off when off: gp = vdda), in bootsw and bootsw2. It
+   takes gp to vdda - VT as soon as enb rises; mgu then takes it to ct. It also ends the crowbar
+   of mon against mo1/mo2 sooner. Nothing else in the circuit changed for this fix.
+2. settle runs its stretched reference with the real-time run's largest step, 2 ns (one
+   integration setting for the bench).
 
-Later: with the well fix, settle still stopped at every corner (tt at 0.75 us, slow_cold at
-0.21 us, fast_hot at 1.15 us) and two of the four full-rate convert segments stopped about 110 ns
-into their power-up. Every one of these runs starts from all nodes at 0 V (uic: ngspice finds no
-DC operating point for the switched circuit). Ramping every source up over the first 200 ns
-(ngspice's ramptime option) did not move these stops (the same failing runs stopped at the same
-times); the benches keep it, and it changes nothing else once the ramp is over.
+## Runs (settle deck of the time, schematic, tt unless named, copies outside the repository)
+| circuit | run | before the fix | with xmgk |
+|---|---|---|---|
+| before R13 | real time, tmax 2 ns | stop at 139 ns | finished 1.42 us |
+| before R13 | real time, tmax 2.1 ns | stop at 1.045 us | finished |
+| before R13 | real time, tmax 1.9 / 1.8 ns | finished | - |
+| before R13 | real time, slow_cold | stop at 1.085 us | finished |
+| before R13 | stretched, tmax 20 ns | stop at 2.05 us | stop at 2.05 us (cause 2) |
+| before R13 | stretched, tmax 2 ns | - | finished 20.2 us |
+| with R13 OTA | stretched, tmax 2 ns | stop at 5.0 us | finished 20.2 us |
+| with R13 OTA | real time, tmax 2 / 2.1 ns | - | finished |
+With xmgk the real-time runs also took about a third less CPU (116 s against 176 s for 1.42 us
+at tt): fewer failed Newton steps.
 
-Open: the cause is not found. The stops fall at switching events (an amplify line's rise, the
-sampling switches' opening) and move with any change of the circuit or the options, which points
-to a node whose Newton iteration is decided by a small conductance (vrefp behind the bench's
-10 Ohm, with no capacitance of its own now) rather than to one device. Settle, the convert records
-and the power run are listed in signoff/pending with this reason.
+With the fix, the reference decaps and the switch sizes of the same change (schematic):
+- settle (1.8 us real time, 35.8 us stretched, both with 2 ns steps) finished at tt;
+- one whole-converter segment of 1.0 us (benches/adc_run.py's deck, options and .spiceinit,
+  logic co-simulated) finished at tt at full rate and at half rate (167 s of wall time for the
+  half-rate one, one thread); these stop before valid rises, so they give no codes;
+- decide finished at tt, slow_cold and fast_hot.
 
-Work-round in the convert bench (not a fix): benches/convert_seg.py runs a stopped segment again
-with the largest step cut from 2 ns to 0.5 ns, then with the trapezoidal method. In the
-convert_full run at tt (schematic) three of the four segments stopped with the first setting and
-all three finished with the second; the record gave SNDR 48.94 dB. settle is one plain deck with
-two long runs and has no such second try: it stays open.
+No simulator aid (rshunt, gmin) is kept: the decks run on the circuit as drawn.
+
+The reference decaps are back in refnet (10 pF on vrefp and vrefn, 5 pF on vcm, sized in
+ip/refnet.sp): the references now have a capacitance of their own as on the chip.
