@@ -14,6 +14,28 @@ Each line names the run; none of these is a CI run.
 | convert_full at tt, after the fix, with each stopped segment run again (benches/convert_seg.py) | 4 x 4.7 us, three segments twice | 37 min for the bench, with 8 to 9 runs sharing 8 cores | finished: SNDR 48.94 dB, SFDR 58.96 dB |
 | power at tt (whole converter, full rate then half rate, one run) | 5.15 us | about 27 min with about 11 runs sharing 8 cores | finished: 1.076 mW, 0.519 mW, ratio 0.483 |
 
+## One full-rate segment at tt, before and after each change (review R17)
+
+A benchmark, not a timed test: the same deck each time, benches/convert_seg.py's full-rate
+segment (input at bin 61, phase 0) simulated for 1.5 us from power-on at tt, one ngspice run on
+one thread with nothing else changed; the figure is ngspice's own CPU time (user time of the run,
+from /usr/bin/time -v; system time under 1 s), divided by the simulated time. Runs made outside
+the repository on snapshots of the cells' netlist.
+
+| circuit | integration | solver | result | CPU s | core-s a simulated us | time points |
+|---|---|---|---|---|---|---|
+| commit 0ffc392 (before the R16 fix) | gear, reltol 1e-3, trtol 1 (ngspice's default with XSPICE devices) | Sparse | finished | 604.5 | 403 | 16,493 |
+| commit 0ffc392 | as above, `set xtrtol=7` | Sparse | stopped at 211 ns ('timestep too small') | - | - | - |
+| commit 0ffc392 | as above, `set xtrtol=7` | KLU | stopped at 711 ns (singular matrix at xadc.xp1.xcore.bfop, then 'timestep too small') | - | - | - |
+| with xmgk in bootsw/bootsw2 (R16 fix), the R13 OTA and the reference decaps | trtol 1 | Sparse | finished | 584.9 | 390 | 16,269 |
+| the same | `set xtrtol=7` (trtol 7) | Sparse | finished | 379.2 | 253 | 9,487 |
+| the same (benches/adc_run.py's setting) | `set xtrtol=7` | KLU | finished | 337.7 | 225 | 9,479 |
+
+So trtol 7 takes 1.54 times less CPU than trtol 1 on this segment, and KLU 1.12 times less again:
+1.73 times in all. The R16 fix itself changed little at trtol 1 (390 against 403 core-s a us).
+Whether a whole record gives the same SNDR at trtol 1 and trtol 7 (within 0.2 dB) was not run:
+it needs a second record of about 110 core-minutes at trtol 1 (signoff/pending).
+
 Where CI's time goes: the convert records and the power run dominate, each a whole-converter
 transient of about 25 to 30 minutes of wall time on its own core (the record's four segments
 run side by side), about 110 core-minutes for convert_full and about as much for convert_half at
