@@ -87,3 +87,25 @@ all of its own set-up (`scripts/setup.sh` installs the Debian and Python package
 | tests/ | pytest tests, the logic's Icarus benches (tests/logic), planted faults (tests/faults) |
 | signoff/ | the sign-off configuration, the locked limits' copy, and the pending list |
 | docs/ | interfaces, the review table, design-failure notes (docs/failures), run times |
+
+## State after the corners' first repairs (schematic unless named)
+
+Runs of `signoff sim signoff/ossrac.toml BENCH --corner C` on this version: stab (OTA margins
+90.3 to 93.8 deg, CMFB 87.9 to 108.1 deg over the three corners), noise (0.095 to 0.123 LSB),
+ota_margins (45.1 / 12.6 / 41.0 mV at tt / slow_cold / fast_hot: R4 closed), decide (0.89 /
+1.15 / 0.84 ns, no code/DAC disagreement), ron (99.6 / 191.9 / 63.5 ohm), startup (1.00 / 1.07 /
+0.98 us), the logic bench (0 failures), ota_offset (residue offset 17.0 mV at 3 sigma of 30 draws,
+limit 30), capratio (stage-1 ratio step 0.132 LSB at 3 sigma of 30 draws, limit 0.14). settle
+meets both rows at tt (0.0955 and 0.338 mV); slow_cold and fast_hot are open (signoff/pending).
+The power run at tt (whole converter, its logic co-simulated): 1.098 mW at full rate, 0.568 mW
+at half rate, ratio 0.518. The drawn pair (docs/pair_core_layout.png, `make layout`) passed DRC
+and LVS, and settle_full on the extracted pair gave 0.256 / 0.507 / 0.099 mV, in a run of
+signoff/pair_core.toml on these netlists outside CI. The whole .ci/run of this version was not
+run; the table above is from the earlier version. What is open is in signoff/pending.
+
+The references vrefp (0.76 V), vrefn (0.44 V) and vcm (0.60 V) come from outside the IP, each
+from a source of about 10 ohm or less from DC to a few MHz (the ladder draws 20 uA, the DAC a
+signal-dependent average up to about 6 uA). The DAC's fast charge steps (up to 0.28 pC a
+reference at each amplify edge) come from the on-chip decaps in refnet (10 pF on vrefp and
+vrefn, 5 pF on vcm); the source only has to restore them within an amplify phase (44 ns at full
+rate). The benches model each reference as an ideal source through 10 ohm.

@@ -72,3 +72,9 @@ No simulator aid (rshunt, gmin) is kept: the decks run on the circuit as drawn.
 
 The reference decaps are back in refnet (10 pF on vrefp and vrefn, 5 pF on vcm, sized in
 ip/refnet.sp): the references now have a capacitance of their own as on the chip.
+
+Still open: with the final circuit (R13 OTA, xmgk, decaps, 6 um switches, kickback delay),
+settle at slow_cold stopped again in its real-time run at 244.5 ns (timestep 2.5e-21, NaN
+solution as above; its stretched run finished). The first bad iterate at that step was not yet
+located: the gdb breakpoint on PSP's eval did not reach 244 ns within 10 minutes. The same trap
+(FE_INVALID) and an iteration dump started closer to the stop are the next step.
