@@ -18,3 +18,17 @@ run that was not made says so.
 | R9 | settle stimulus too small, and amp2's worst start states not reached | settle steps at +-0.32 V; at half rate +0.20 and -0.04 V put the stage-1 residue on stage 2's decision edges (+-80 mV) | settle at tt | the stimulus is in benches/settle.sp's header; at tt the real-time run gave the residues above (stage 1 at full rate 0.32007, -0.32001, 0.07990, -0.07992 V; half-rate amp1 0.31999, -0.31994, 0.08028, -0.07989 V); the settled comparison does not finish (settle stops, signoff/pending) |
 | R10 | CI runtime | the convert record runs in segments side by side (benches/convert_seg.py); lean drivers and comparators; saved nodes only | minutes of one convert_full run at tt and of the whole CI run | docs/runtime.md: one whole-converter run at tt simulates about 0.2 us a minute (a 128-sample record would take over an hour in one run), so the record runs in four segments side by side: 37 min for convert_full at tt (SNDR 48.94 dB) with 8 cores shared, three of its segments run twice after ngspice stopped them; the whole CI run's minutes are printed at the end of .ci/run |
 | R11 | stage-1 error budget summed wrongly; 66 dB everywhere not needed | A0 about 64.9 dB at tt, 63.4 dB at slow_cold (open-loop test decks of ota_tel run outside the repository) | the model's dnl rows | waits for the model (signoff/pending) |
+
+## Review of the first circuit (R12 to R18): state of this version
+
+Figures from `signoff sim` runs of this version (schematic unless named); runs not made say so.
+
+| # | what answers it | run | result |
+|---|---|---|---|
+| R12 | OTA power-down cuts the loads through the cascodes and keeps cmc at vbcm; OTA_e's vbcm held at OTA_o's (xvbh); pdb_e changes with br; CMFB preset for about PON_CONV x 100 ns after reset (rtl/ossrac_ctrl.sv, logic bench rule 25) | power at tt (benches/power.py, stage CMs per conversion) | 0 codes off after full-rate power-on; 2 codes off by 1 LSB after half-rate power-on; 1 code off by 2 LSB after full to half; 0 after half to full: open (signoff/pending) |
+| R13 | vbcm replica at the main branch's drains with an error amp to vcm; CM feedforward replica on the summing nodes | pair runs outside the repository; power run at tt | steady stage CMs -8 to +3 mV at tt; the chain run at every corner has not finished (pending chain_cm) |
+| R14 | settle: equal warm-ups, CMs printed, edge inputs 40 mV off the thresholds, no figure on a failed measure | settle | tt met (0.0955, 0.338 mV); slow_cold stops, fast_hot takes different decisions (pending) |
+| R15 | stab with the switches as drawn, the CMFB loop in each phase | stab at three corners | all margins met (OTA >= 90.3 deg, CMFB >= 87.9 deg); stab_bootstrapped closed |
+| R16 | xmgk in bootsw/bootsw2 (gp defined at turn-off), reference decaps back | docs/failures/vrefp_timestep.md; docs/runtime.md | settle at tt and 1.5 us converter segments finish; some convert segments and settle at slow_cold still stop: open |
+| R17 | xtrtol 7 and KLU (1.73 times less CPU on a 1.5 us segment), warm-up from the preset, four segments, convert records at tt only in CI | docs/runtime.md | the whole .ci/run of this version was not run; the record checks (trtol 1, continuous) not run |
+| R18 | OTAs reset until amplify; break-before-make (logic bench rules 22, 23) | logic bench; settle's amplify-start readings | 0 failures; OTA outputs under 1 mV at amplify start at tt and fast_hot |
