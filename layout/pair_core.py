@@ -166,6 +166,19 @@ def resistor(cv, model, w, l, x, y, seg_max=RES_SEG):
 BOOT_PITCH = 9.8   # one cap unit wide and the NMOS row's seven devices; bootsw2 is two
 
 
+def nmos_strips(cv, m, nets, channel):
+    """An NMOS's source/drain strips: vssa down on Metal2 to the substrate tie at y = 0.5, every
+    other net up to its track in `channel`."""
+    for k, net in enumerate(nets):
+        xk = m.strip_x(k)
+        if net == "vssa":
+            cv.via(1, xk, m.sd_y())
+            cv.run(2, "vssa", xk, 0.5, m.sd_y())
+            cv.via(1, xk, 0.5)
+        else:
+            channel.drop(net, xk, m.sd_y(), cut1=True)
+
+
 def bootsw_cell(ly, kind, w):
     """One bootstrapped switch cell, bootsw (one switch, one cap unit) or bootsw2 (two switches on
     one bootstrap, two cap units), switch width w um. Origin at the lower left; rows from the
@@ -216,14 +229,7 @@ def bootsw_cell(ly, kind, w):
         strips[d] = [("a" if k % 2 == 0 else sw_nets[i]) for k in range(n + 1)]
     for d, nets in strips.items():
         m = devices[d]
-        for k, net in enumerate(nets):
-            xk = m.strip_x(k)
-            if net == "vssa":
-                cv.via(1, xk, m.sd_y())
-                cv.run(2, "vssa", xk, 0.5, m.sd_y())
-                cv.via(1, xk, 0.5)
-            else:
-                nsd.drop(net, xk, m.sd_y(), cut1=True)
+        nmos_strips(cv, m, nets, nsd)
     # gate channel above the NMOS row
     gch = Channel(cv, devices["xmsw" if not two else "xmsw1"].gate_y + 0.55, 1,
                   ["g", "en", "enb", "vdda", "gp"],
@@ -440,14 +446,7 @@ def row_cell(ly, name, ndevs, pdevs=(), well="vdda", nets_n=(), nets_mid=(), net
     for (dname, w, l, ng, x, strips, gate) in ndevs:
         m = nmos[dname]
         ngc.drop(gate, m.gate_x, m.gate_y, cut1=True)
-        for k, net in enumerate(strips):
-            xk = m.strip_x(k)
-            if net == "vssa":
-                cv.via(1, xk, m.sd_y())
-                cv.run(2, "vssa", xk, 0.5, m.sd_y())
-                cv.via(1, xk, 0.5)
-            else:
-                mid.drop(net, xk, m.sd_y(), cut1=True)
+        nmos_strips(cv, m, strips, mid)
     top = mid.edge
     if pdevs:
         y_p = mid.edge + 0.6
@@ -786,14 +785,7 @@ def mos_cell(ly, name, sub, nrow, prow, inst=None, wf_n=4.0, wf_p=6.0, right=(),
     # NMOS strips down to nsd (vssa to the tie), gates up to gn
     for d in nrow:
         m, v = nm[d], ni[d]
-        for k, net in enumerate(v["strips"]):
-            xk = m.strip_x(k)
-            if net == "vssa":
-                cv.via(1, xk, m.sd_y())
-                cv.run(2, "vssa", xk, 0.5, m.sd_y())
-                cv.via(1, xk, 0.5)
-            else:
-                nsd.drop(net, xk, m.sd_y(), cut1=True)
+        nmos_strips(cv, m, v["strips"], nsd)
         xg = m.gate_conts[len(m.gate_conts) // 2]
         gn.drop(v["gate"], xg, m.gate_y, cut1=True)
     # PMOS strips up to psd (across the well tie), gates down to gp
