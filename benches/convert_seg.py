@@ -7,8 +7,8 @@ every conversion; bias and CMFB are steady once valid rises), so the record is c
 segments of K = count/S samples. Segment j is its own run from power-on (every node at 0 V,
 supplies up), with the input sine advanced in phase by 360 fin j K T degrees, so that the i-th
 valid code of segment j is sample j K + i of the one coherent record. Each segment's record
-starts at valid's first rise, which the logic holds back for PON_CONV + 3 conversions after
-reset: PON_CONV is set from the power-on run (benches/power.py), so no code of the record is
+starts at valid's first rise, which the logic holds back after reset for its CMFB preset and the
+fill (conversions_before_valid below): PON_CONV is set from the power-on run (benches/power.py), so no code of the record is
 taken while the bias or a CMFB still settles. The codes are read by meas/codes.py and joined in
 order, then SNDR and SFDR are taken of the whole record (meas/spectrum.py).
 
