@@ -4,7 +4,8 @@ header and the cells' netlist from signoff ($SIGNOFF_HEADER, $SIGNOFF_NETLIST), 
 one bench go side by side, one ngspice thread each.
 
 One integration setting for every run (no retries): gear, reltol 1e-3, the sources ramped over
-the first 200 ns, KLU, largest step 2 ns; ngspice's default trtol of 7 is kept with the logic's
+the first 200 ns, KLU, largest step 2 ns, and 0.1 fF from every node to ground (cshunt, the one
+simulator aid: docs/failures/vrefp_timestep.md); ngspice's default trtol of 7 is kept with the logic's
 XSPICE devices in the circuit (`set xtrtol=7`; docs/runtime.md gives the records run both ways).
 A run that ngspice stops, or that ends without its data file, fails the bench.
 """
@@ -15,7 +16,7 @@ import sys
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-OPTIONS = "method=gear reltol=1e-3 ramptime=200n klu"
+OPTIONS = "method=gear reltol=1e-3 ramptime=200n klu cshunt=1e-16"
 TMAX = "2n"
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 # ngspice prints these when it gives up on a run

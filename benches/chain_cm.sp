@@ -24,7 +24,9 @@ chain_cm: output CM of the six MDAC stages at the end of amplification, full rat
 .include benches/phases.inc
 .include ip/stage_pair.sp
 .param tk=6.25n
-.option method=trap reltol=1e-3 ramptime=200n klu
+* cshunt: 0.1 fF from every node to ground, the one simulator aid (R16: ngspice then finishes where
+* it stopped; docs/failures/vrefp_timestep.md gives the runs with 1e-17 to 1e-15 F)
+.option method=trap reltol=1e-3 ramptime=200n klu cshunt=1e-16
 * One integration setting (R16): trapezoidal, reltol 1e-3, KLU, largest step 2 ns. With gear the
 * run stopped with 'timestep too small' at vrefp (tt at 1.95 us, fast_hot at 0.80 us; with
 * rshunt=1e10 at 0.60 us, with 7.5 pF on the references at 0.10 us: docs/failures/

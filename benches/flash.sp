@@ -41,7 +41,9 @@ cf2 f2 0 5f
 * power-on: every comparator latch reads q = 0, qb = 1
 .ic v(f0)=0 v(xdut.f0b)=1.2 v(f1)=0 v(xdut.f1b)=1.2
 + v(f2)=0 v(xdut.f2b)=1.2
-.option method=gear reltol=1e-4
+* cshunt: 0.1 fF from every node to ground, the one simulator aid (R16: ngspice then finishes where
+* it stopped; docs/failures/vrefp_timestep.md gives the runs with 1e-17 to 1e-15 F)
+.option method=gear reltol=1e-4 cshunt=1e-16
 .save v(strobe) v(f0) v(f1) v(f2) v(vdda) i(vda)
 .tran 0.1n 600n
 .control

@@ -25,7 +25,9 @@ xl3 i3 vdda 0 ibload
 xl4 i4 vdda 0 ibload
 xl5 i5 vdda 0 ibload
 xl6 i6 vdda 0 ibload
-.option method=gear reltol=1e-4
+* cshunt: 0.1 fF from every node to ground, the one simulator aid (R16: ngspice then finishes where
+* it stopped; docs/failures/vrefp_timestep.md gives the runs with 1e-17 to 1e-15 F)
+.option method=gear reltol=1e-4 cshunt=1e-16
 .control
 save i(va1) i(va2) i(va3) i(va4) i(va5) i(va6)
 tran 5n 20u 0 20n uic

@@ -47,7 +47,9 @@ cf2 f2 0 5f
 * start: every latch as the ramp's start (-0.25 V) leaves it
 .ic v(f0)=0 v(xfl.f0b)={vdd} v(f1)=0 v(xfl.f1b)={vdd} v(f2)=0 v(xfl.f2b)={vdd}
 + v(xsub.hi)=0 v(xsub.hib)={vdd} v(xsub.lo)={vdd} v(xsub.lob)=0
-.option method=gear reltol=1e-4
+* cshunt: 0.1 fF from every node to ground, the one simulator aid (R16: ngspice then finishes where
+* it stopped; docs/failures/vrefp_timestep.md gives the runs with 1e-17 to 1e-15 F)
+.option method=gear reltol=1e-4 cshunt=1e-16
 .control
 tran 0.1n 25.45u 0 2n
 meas tran vsa find v(vdda) at=1n

@@ -16,7 +16,9 @@ wake_cm: the even OTA's output CM in the first conversions after half rate gives
 .include benches/phases.inc
 .include benches/nextload.inc
 .include ip/stage_pair.sp
-.option method=trap reltol=1e-3 klu
+* cshunt: 0.1 fF from every node to ground, the one simulator aid (R16: ngspice then finishes where
+* it stopped; docs/failures/vrefp_timestep.md gives the runs with 1e-17 to 1e-15 F)
+.option method=trap reltol=1e-3 klu cshunt=1e-16
 .param tsw=2u
 * One integration setting, as benches/chain_cm.sp (trapezoidal: gear stopped that deck with
 * 'timestep too small'). Warm start as there: each CMFB's caps start at their steady charge

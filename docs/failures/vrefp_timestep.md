@@ -78,3 +78,44 @@ settle at slow_cold stopped again in its real-time run at 244.5 ns (timestep 2.5
 solution as above; its stretched run finished). The first bad iterate at that step was not yet
 located: the gdb breakpoint on PSP's eval did not reach 244 ns within 10 minutes. The same trap
 (FE_INVALID) and an iteration dump started closer to the stop are the next step.
+
+## The simulator aid kept: cshunt, 0.1 fF from every node to ground
+
+The clean-clone CI run of commit 8bf5061 (.ci/run, schematic, no aid) stopped in five places:
+settle at tt (real-time run, 1.7255 us, NaN at vrefp), thresholds at slow_cold (8.51 us), one
+convert_full segment at tt (segment 2, 1.904 us; KLU reported a singular matrix at
+xadc.xp2.xcore.xota_o.cs before the stop), the power run's half-rate part at tt (2.67 us) and
+settle at slow_cold (244.5 ns, as before). `.option cshunt=C` makes ngspice put a capacitor C
+from every node to ground. A node held only by a gate's nonlinear charge then also has a linear
+C/h in its Newton matrix, which bounds the first iterate of a step; 0.1 fF is below the wire of
+any drawn net (the extracted pair's nets carry 1 to 100 fF), so it stands for no real load.
+
+Runs of the decks that CI wrote (copies of its run folders, outside the repository, one thread
+each; figures in mV):
+
+| deck (corner) | no aid (CI) | cshunt 1e-17 | cshunt 1e-16 | cshunt 1e-15 |
+|---|---|---|---|---|
+| settle (tt) | stopped at 1.7255 us | finished: err_full 0.099, stage 2 0.1316, err_half 0.2814, cm_diff 36.0 | finished: 0.1003, 0.138, err_half 310.4 (one reading, below) | finished: err_full 319.2 (one reading, below), stage 2 0.867, err_half 0.2966 |
+| thresholds (slow_cold) | stopped at 8.51 us | finished: sub 14.520, flash 18.559 | finished: sub 14.518, flash 18.558 | not run |
+| convert_full segment 2 (tt) | stopped at 1.904 us | not run | finished (1282 CPU s for 5.1 us) | not run |
+
+With the aid in the decks of the repository (`signoff sim signoff/ossrac.toml BENCH --corner C`,
+schematic): settle at slow_cold finished both runs (it had stopped at 244.5 ns): err_full 0.156,
+err_half 2.45 (missed: half amp2 readings of 1.2 to 2.5 mV, with the stretched run's output CM
+up to 66 mV below the real-time run's), stage 2 of full conversion 3 with different decisions;
+power at tt finished both parts (its half-rate part had stopped at 2.67 us): 1.084 mW, 0.5615
+mW, ratio 0.518.
+
+Where both runs of settle take the same sub-ADC decisions, each of its 24 readings moves by at
+most 0.05 mV between 1e-17, 1e-16 and 1e-15 (limit 1 mV), and the thresholds figures by 0.002
+mV. In one reading of each of two runs the real-time and the stretched run took different
+decisions (half amp2 conversion 3 at 1e-16, residue 40 mV from stage 2's threshold; full stage
+1 conversion 5 at 1e-15, input 20 mV from stage 1's threshold): the stretched run's output CM is
+14 to 40 mV below the real-time run's (cm_diff 36 mV), which moves the comparators' thresholds
+by about as much, so an input 20 to 40 mV from a threshold falls on either side depending on
+small changes. That is settle's own open item (signoff/pending), not a figure of the aid.
+
+So every transient deck keeps `.option cshunt=1e-16` with its one integration setting
+(benches/*.sp, benches/adc_run.py), except pair_settle, whose extracted pair finishes without it
+and carries 1 fF or more on every net. stab (.ac) keeps its rshunt=1e12 for the operating
+point, and neither it nor noise uses cshunt.
