@@ -7,9 +7,10 @@ every conversion; bias and CMFB are steady once valid rises), so the record is c
 segments of K = count/S samples. Segment j is its own run from power-on (every node at 0 V,
 supplies up), with the input sine advanced in phase by 360 fin j K T degrees, so that the i-th
 valid code of segment j is sample j K + i of the one coherent record. Each segment's record
-starts at valid's first rise, which the logic holds back after reset for its CMFB preset and the
-fill (conversions_before_valid below): PON_CONV is set from the power-on run (benches/power.py), so no code of the record is
-taken while the bias or a CMFB still settles. The codes are read by meas/codes.py and joined in
+starts at valid's first rise, which the logic holds back after reset for its CMFB preset, the
+CM settling after it at full rate and the fill (conversions_before_valid below): PON_CONV and
+PON_HOLD are set from the power-on run (benches/power.py), so no code of the record is taken
+while the bias or a CMFB still settles. The codes are read by meas/codes.py and joined in
 order, then SNDR and SFDR are taken of the whole record (meas/spectrum.py).
 
 The runs (benches/adc_run.py) use one integration setting; a segment that ngspice stops, a
@@ -43,13 +44,26 @@ MODES = {
 SIGNALS = ["valid"] + [f"dout{i}" for i in range(8)]
 
 
-def pon_conv(path=os.path.join(adc_run.ROOT, "rtl", "ossrac_ctrl.sv")):
-    """The logic's PON_CONV parameter (conversions of power-on settling before the fill)."""
+CTRL = os.path.join(adc_run.ROOT, "rtl", "ossrac_ctrl.sv")
+
+
+def rtl_param(name, path=CTRL):
+    """A parameter's default in the logic (rtl/ossrac_ctrl.sv)."""
     with open(path) as f:
-        m = re.search(r"parameter\s+int\s+PON_CONV\s*=\s*(\d+)", f.read())
+        m = re.search(rf"parameter\s+int\s+{name}\s*=\s*(\d+)", f.read())
     if not m:
-        raise SystemExit(f"convert_seg: PON_CONV not found in {path}")
+        raise SystemExit(f"convert_seg: {name} not found in {path}")
     return int(m.group(1))
+
+
+def pon_conv(path=CTRL):
+    """The logic's PON_CONV parameter (conversions of power-on settling before the fill)."""
+    return rtl_param("PON_CONV", path)
+
+
+def pon_hold(path=CTRL):
+    """The logic's PON_HOLD parameter (full-rate conversions of CM settling after the preset)."""
+    return rtl_param("PON_HOLD", path)
 
 
 def segment_phase(fin, segment, k, period):
@@ -58,21 +72,22 @@ def segment_phase(fin, segment, k, period):
     return (360.0 * fin * segment * k * period) % 360.0
 
 
-def conversions_before_valid(mode, pon):
+def conversions_before_valid(mode, pon, hold):
     """Conversions of the mode from its start until the one whose code is the first valid one
     (rtl/ossrac_ctrl.sv): the CMFB preset of about pon x 100 ns (pon full-rate conversions; at
     half rate, after the one full-rate lead conversion, ceil((pon - 1) / 2) half-rate ones),
-    then the fill (3 conversions at full rate, 2 at half rate)."""
+    at full rate the hold of `hold` conversions (PON_HOLD) while the stage CMs settle, then the
+    fill (3 conversions at full rate, 2 at half rate)."""
     if mode == "full":
-        return pon + 3
+        return pon + hold + 3
     return -(-(pon - 1) // 2) + 2
 
 
-def segment_tstop(mode, k, pon):
+def segment_tstop(mode, k, pon, hold):
     """Simulated time of a segment: the full-rate lead, the conversions before valid rises, one
     of margin, then the k codes and half a conversion to read the last."""
     m = MODES[mode]
-    return m["lead"] * 16 * 6.25e-9 + (conversions_before_valid(mode, pon) + 1 + k + 1) / m["fs"]
+    return m["lead"] * 16 * 6.25e-9 + (conversions_before_valid(mode, pon, hold) + 1 + k + 1) / m["fs"]
 
 
 def segment_deck(mode, fin, phase_deg, tstop, header, netlist):
@@ -111,7 +126,7 @@ def main():
     k = a.count // a.segments
     period = 1.0 / m["fs"]
     fin = a.bin * m["fs"] / a.count
-    tstop = segment_tstop(a.mode, k, pon_conv())
+    tstop = segment_tstop(a.mode, k, pon_conv(), pon_hold())
     folders = []
     for j in range(a.segments):
         folder = os.path.join(out, f"seg{j}")

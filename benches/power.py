@@ -3,7 +3,9 @@ across mode changes (review R6, R12), the whole converter on transistors with it
 
 Two runs side by side (benches/adc_run.py), each from power-on (every node at 0 V, supplies up),
 with a DC input of +0.12375 V differential (CM 0.6 V, through 1 kOhm a side): the middle of code
-177, 0.5 LSB from either edge, away from every sub-ADC threshold of the first three stages.
+177, 0.5 LSB from either edge. Stage 1's residue (-0.225 VR) lies 8 mV from stage 2's -VR/4
+threshold, so stage 2 may take D = 0 or -1 from one conversion to the next (within the
+redundancy; docs/failures/valid_cm_settling.md).
   full: reset at full rate (160 MHz master clock) for the power-on fill, valid's delay and
         NS steady conversions; then the mode input asks for half rate and the bench's clock
         drops to 80 MHz; NS more valid conversions at half rate.
@@ -20,11 +22,10 @@ Figures:
   cm_valid_dev_mv: the largest difference, over every conversion with valid high, between a
     stage's output CM at the end of its amplify phase and that stage's CM at the last
     conversion of the same mode and run (so: how far from settled each CM still was).
-The log lists every conversion's six stage CMs and valid, from which PON_CONV and WAKE_CONV of
-the logic are set.
+The log lists every conversion's six stage CMs and valid, from which PON_CONV, PON_HOLD,
+WAKE_CONV and HALF_CONV of the logic are set.
 """
 import os
-import re
 import sys
 
 import numpy as np
@@ -42,14 +43,6 @@ NS = 8                 # steady conversions at each rate
 T_FULL, T_HALF = 100e-9, 200e-9
 
 
-def rtl_param(name, path=os.path.join(adc_run.ROOT, "rtl", "ossrac_ctrl.sv")):
-    with open(path) as f:
-        m = re.search(rf"parameter\s+int\s+{name}\s*=\s*(\d+)", f.read())
-    if not m:
-        raise SystemExit(f"power: {name} not found in {path}")
-    return int(m.group(1))
-
-
 def stage_nodes():
     """Output node pair of stage 1..6: odd stage k at OTA_o's output of its pair, even at the
     pair output (at half rate the pair output carries phase 3 through br)."""
@@ -65,11 +58,11 @@ SAVE = (["v(valid)"] + [f"v(dout{i})" for i in range(8)]
         + ["v(vdda)", "v(vddd)", "i(vdda)", "i(vddd)"])
 
 
-def times(pon, wake):
-    """Switch time and stop time of each run."""
-    t_sw_full = (convert_seg.conversions_before_valid("full", pon) + 2 + NS) * T_FULL
-    stop_full = t_sw_full + (1 + 2 + 1 + NS + 1) * T_HALF
-    t_sw_half = T_FULL + (convert_seg.conversions_before_valid("half", pon) + 2 + NS) * T_HALF
+def times(pon, hold, wake, half):
+    """Switch time and stop time of each run (the logic's valid delays: rtl/ossrac_ctrl.sv)."""
+    t_sw_full = (convert_seg.conversions_before_valid("full", pon, hold) + 2 + NS) * T_FULL
+    stop_full = t_sw_full + (1 + 2 + half + 1 + NS + 1) * T_HALF
+    t_sw_half = T_FULL + (convert_seg.conversions_before_valid("half", pon, hold) + 2 + NS) * T_HALF
     stop_half = t_sw_half + (1 + 3 + wake + 1 + NS + 1) * T_FULL
     return {"full": (t_sw_full, stop_full), "half": (t_sw_half, stop_half)}
 
@@ -124,14 +117,16 @@ def check_codes(t, cols, vdd, t_from, t_to, period, label):
 
 def main():
     out, header, netlist, vdd = adc_run.env_paths()
-    pon, wake = rtl_param("PON_CONV"), rtl_param("WAKE_CONV")
-    plan = times(pon, wake)
+    pon, hold, wake, half = (convert_seg.rtl_param(n)
+                             for n in ("PON_CONV", "PON_HOLD", "WAKE_CONV", "HALF_CONV"))
+    plan = times(pon, hold, wake, half)
     folders = {}
     for name, (t_sw, stop) in plan.items():
         folders[name] = os.path.join(out, name)
         adc_run.prepare(folders[name], run_deck(name, t_sw, stop, header, netlist))
     cpu = adc_run.run_all(list(folders.values()), "power.dat")
-    print(f"ngspice CPU seconds: {' '.join(f'{s:.0f}' for s in cpu)} (PON_CONV {pon}, WAKE_CONV {wake})")
+    print(f"ngspice CPU seconds: {' '.join(f'{s:.0f}' for s in cpu)} "
+          f"(PON_CONV {pon}, PON_HOLD {hold}, WAKE_CONV {wake}, HALF_CONV {half})")
     pon_wrong = change_wrong = 0
     worst_dev = 0.0
     for name, (t_sw, stop) in plan.items():

@@ -13,7 +13,8 @@
 // The time unit only sets how ngspice's time is read by Icarus; the logic has no delays.
 `timescale 1ns/1ps
 
-// PON_CONV and WAKE_CONV are ossrac_ctrl's own defaults (the benches read them there).
+// PON_CONV, PON_HOLD, WAKE_CONV and HALF_CONV are ossrac_ctrl's own defaults (the benches read
+// them there).
 module ossrac_cosim (
     input  logic [17:0] in,
     output logic [31:0] out_a,

@@ -72,12 +72,22 @@
 // output is OTA_o's, through br). The preset ends at a conversion boundary, where share and
 // reset fall together; the normal windows follow.
 //
-// valid. Low after reset until the preset has ended and the pipeline has filled (PON_CONV + 3
-// conversions at full rate; about PON_CONV x 100 ns then 2 conversions at half rate), and
-// after a mode change for the new mode's fill (3 conversions at full rate, 2 at half rate) plus
-// WAKE_CONV conversions on a change to full rate (the even OTAs wake from power-down). Both
-// delays are parameters set from the transistor power-on and mode-change runs (benches/power.py,
-// review R6, R12). valid changes only with dout, at tick 10.
+// valid. Low after reset until the preset has ended, the stage CMs have settled and the
+// pipeline has filled, and after a mode change until the CMs of the new mode have settled and
+// its pipeline has filled (fill: 3 conversions at full rate, 2 at half rate):
+//   power-on, preset ending at full rate: PON_HOLD + 3 conversions after the preset (the
+//     preset leaves the stage CMs 14 to 42 mV high; they then settle by about a quarter a
+//     conversion in normal operation, faster than in the preset);
+//   power-on, preset ending at half rate: 2 (the stage CMs are within about 1 mV at its end);
+//   change to full rate: WAKE_CONV + 3 (the even OTAs wake from power-down);
+//   change to half rate: HALF_CONV + 2 (OTA_o now also drives the even caps and, through br,
+//     the pair output: each stage CM drops about 10 mV to its half-rate level, undershoots by
+//     8 mV and settles in about 6 conversions).
+// The first valid code is then that of the sample taken in the conversion after the hold.
+// The holds are parameters set from the transistor power-on and mode-change runs at tt
+// (benches/power.py, each stage's CM at the end of each amplify phase; review R6, R12): each is
+// the number of samples whose stage CMs are more than 2 mV from the mode's steady CM
+// (docs/failures/valid_cm_settling.md). valid changes only with dout, at tick 10.
 //
 // Reference: "Design Approaches for Low-Power Reconfigurable Analog-to-Digital Converters"
 // (2004), section 4.3 (capacitor reuse between consecutive stages at the lower rate).
@@ -86,7 +96,11 @@
 
 module ossrac_ctrl #(
     parameter int PON_CONV  = 14,  // conversions of CMFB preset while the bias settles (power run)
-    parameter int WAKE_CONV = 4    // conversions for the even OTAs to wake (half -> full)
+    parameter int PON_HOLD  = 9,   // full-rate conversions of CM settling after the preset
+                                   // (power run: samples 0-8 after it have a stage CM > 2 mV off)
+    parameter int WAKE_CONV = 4,   // conversions for the even OTAs to wake (half -> full)
+    parameter int HALF_CONV = 6    // half-rate conversions of CM settling after a change to half
+                                   // rate (power run: samples 0-5 have a stage CM > 2 mV off)
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -367,9 +381,14 @@ module ossrac_ctrl #(
     end
 
     // ---------------------------------------------------------------- output and valid
-    // valid waits for the preset's end, then for the fill of the mode in force (3 conversions
-    // at full rate, 2 at half rate), as after a mode change
-    localparam int FIL_W = $clog2(WAKE_CONV + 3 + 1) + 1;
+    // valid waits for the preset's end, then for the CMs to settle and the pipeline to fill in
+    // the mode in force, as after a mode change (out ticks, one a conversion)
+    localparam int FIL_PON  = 3 + PON_HOLD;    // after a preset ending at full rate
+    localparam int FIL_FULL = 3 + WAKE_CONV;   // after a change to full rate
+    localparam int FIL_HALF = 2 + HALF_CONV;   // after a change to half rate
+    localparam int FIL_MAX  = (FIL_PON > FIL_FULL) ? ((FIL_PON > FIL_HALF) ? FIL_PON : FIL_HALF)
+                                                   : ((FIL_FULL > FIL_HALF) ? FIL_FULL : FIL_HALF);
+    localparam int FIL_W = $clog2(FIL_MAX + 1) + 1;
     logic [FIL_W-1:0] fill_cnt;      // out ticks left of a fill
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -379,9 +398,9 @@ module ossrac_ctrl #(
             valid    <= 1'b0;
         end else begin
             if (switch_n)
-                fill_cnt <= mode_req ? FIL_W'(2) : FIL_W'(3 + WAKE_CONV);
+                fill_cnt <= mode_req ? FIL_W'(FIL_HALF) : FIL_W'(FIL_FULL);
             else if (pre_end_n)
-                fill_cnt <= mode_n ? FIL_W'(2) : FIL_W'(3);
+                fill_cnt <= mode_n ? FIL_W'(2) : FIL_W'(FIL_PON);
             else if (tick_n == T_OUT && fill_cnt != 0)
                 fill_cnt <= fill_cnt - 1'b1;
             if (tick_n == T_OUT) begin

@@ -65,15 +65,34 @@ def test_pon_conv_missing_fails(tmp_path):
         convert_seg.pon_conv(str(p))
 
 
+def test_pon_hold_read_from_the_logic(tmp_path):
+    p = tmp_path / "ctrl.sv"
+    p.write_text("module m #(\n    parameter int PON_CONV  = 17,\n    parameter int PON_HOLD  = 9   // x\n);\n")
+    assert convert_seg.pon_hold(str(p)) == 9
+    assert convert_seg.pon_conv(str(p)) == 17
+
+
+def test_pon_hold_missing_fails(tmp_path):
+    p = tmp_path / "ctrl.sv"
+    p.write_text("module m #(parameter int PON_CONV = 14);\n")
+    with pytest.raises(SystemExit):
+        convert_seg.pon_hold(str(p))
+
+
 def test_segment_length():
     # full rate: PON 8 -> valid after 11 conversions, 1 of margin, 32 codes, 1 to read: 45 x 100 ns
-    assert convert_seg.segment_tstop("full", 32, 8) == pytest.approx(4.5e-6)
+    assert convert_seg.segment_tstop("full", 32, 8, 0) == pytest.approx(4.5e-6)
+    # the same with a hold of 5 conversions after the preset: 5 x 100 ns more
+    assert convert_seg.segment_tstop("full", 32, 8, 5) == pytest.approx(5.0e-6)
     # half rate: one full-rate conversion (100 ns) first; PON 14 -> preset through
-    # ceil(13 / 2) = 7 half-rate conversions, fill 2, 1 of margin, 16 codes, 1 to read
-    assert convert_seg.segment_tstop("half", 16, 14) == pytest.approx(0.1e-6 + 27 * 0.2e-6)
+    # ceil(13 / 2) = 7 half-rate conversions, fill 2, 1 of margin, 16 codes, 1 to read (the
+    # full-rate hold does not count at half rate)
+    assert convert_seg.segment_tstop("half", 16, 14, 9) == pytest.approx(0.1e-6 + 27 * 0.2e-6)
 
 
 def test_conversions_before_valid():
-    assert convert_seg.conversions_before_valid("full", 14) == 17
-    assert convert_seg.conversions_before_valid("half", 14) == 9
-    assert convert_seg.conversions_before_valid("half", 13) == 8
+    assert convert_seg.conversions_before_valid("full", 14, 0) == 17
+    assert convert_seg.conversions_before_valid("full", 14, 9) == 26
+    assert convert_seg.conversions_before_valid("half", 14, 0) == 9
+    assert convert_seg.conversions_before_valid("half", 13, 0) == 8
+    assert convert_seg.conversions_before_valid("half", 14, 9) == 9

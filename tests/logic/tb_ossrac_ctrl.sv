@@ -14,12 +14,18 @@
 //   flash: at st_f's rise it takes pair 3's output, f = [v >= -1/2] + [v >= 0] + [v >= 1/2],
 //     held on cmp[14:12] until the next rise.
 //   bias: ready PON_CONV x 100 ns after reset's release; even OTAs ready WAKE_CONV x 100 ns
-//     after pdb_e rises. A sample that touches anything not ready or not settled is corrupt.
+//     after pdb_e rises; stage CMs settled PON_HOLD x 100 ns after a preset ends at full rate
+//     (where rst_o and cm_o stop being high together) and HALF_CONV x 200 ns after br rises
+//     outside a preset (a preset that ends at half rate leaves them settled). A sample that
+//     touches anything not ready or not settled is corrupt.
 // Checks (each counted as a failure): every valid dout equals the ideal code
 // floor(128 (vin/VR + 1)) clipped to 0..255 of the sample it belongs to (the controller's
 // stated latency: 51 ticks at full rate, 37 at half rate, from the sample instant); valid is
 // never high for a corrupt sample; valid comes back within the stated delays; the model's own
-// code agrees with the ideal code; and the phase rules below, at every tick.
+// code agrees with the ideal code; the phase rules below, at every tick; and known answers for
+// valid's delay (rule 26), worked out by hand from the tick table, not from the controller's
+// formulas: the ticks from reset's release (both modes), from br's rise (full to half) and from
+// br's fall (half to full) to valid's next rise.
 // Stimulus: edge inputs (zero, the sub-ADC and flash thresholds, full scale and just inside
 // and outside it, over-range to 3 VR) then seeded random inputs; both modes, changes both ways,
 // a short mode request, and a reset at half rate.
@@ -28,7 +34,24 @@
 
 module tb_ossrac_ctrl;
     localparam int PON_CONV  = 14;
+    localparam int PON_HOLD  = 9;
     localparam int WAKE_CONV = 4;
+    localparam int HALF_CONV = 6;
+    // Known answers of valid's delay in ticks (edges of clk), for PON_CONV 14, PON_HOLD 9,
+    // WAKE_CONV 4, HALF_CONV 6. The edge that releases the counter from tick 0 is the first.
+    //  - reset's release at full rate: the preset's 14 conversions (224 edges; the 16th edge
+    //    starts conversion 1), the hold of 9 and the fill of 3 (192), then tick 10: 426;
+    //  - reset's release at half rate: one conversion at full rate (16 edges; the preset counter
+    //    14 -> 13), the preset's 7 half-rate conversions (13 -> 11 ... 1 -> 0: 112), the fill
+    //    of 2 (32), tick 10: 170;
+    //  - br's rise (the first edge at half rate): the hold of 6 and the fill of 2 (128), tick
+    //    10: 138;
+    //  - br's fall (the first edge at full rate): the even OTAs' wake of 4 and the fill of 3
+    //    (112), tick 10: 122.
+    localparam int KA_PON_FULL = 426;
+    localparam int KA_PON_HALF = 170;
+    localparam int KA_TO_HALF  = 138;
+    localparam int KA_TO_FULL  = 122;
     localparam real T_CONV_FULL = 100.0;       // ns, one full-rate conversion
     localparam real T_SETTLE    = 37.5 - 0.01; // ns, settling window of the plan
     localparam int  LAT_FULL = 51, LAT_HALF = 37;   // ticks, sample instant to dout
@@ -43,13 +66,14 @@ module tb_ossrac_ctrl;
     logic        pdb_e, st_f, valid;
     logic [7:0]  dout;
 
-    ossrac_ctrl #(.PON_CONV(PON_CONV), .WAKE_CONV(WAKE_CONV)) dut (.*);
+    ossrac_ctrl #(.PON_CONV(PON_CONV), .PON_HOLD(PON_HOLD), .WAKE_CONV(WAKE_CONV),
+                  .HALF_CONV(HALF_CONV)) dut (.*);
 
     real tclk = 6.25;                          // 160 MHz full rate, 80 MHz half rate
     always #(tclk / 2.0) clk = ~clk;
 
     // ------------------------------------------------------------------ failure bookkeeping
-    localparam int NR = 27;
+    localparam int NR = 28;
     int rule_cnt [NR];
     int failures = 0;
     function automatic string rule_name(input int r);
@@ -80,6 +104,7 @@ module tb_ossrac_ctrl;
             23: return "break before make: x_o and x_e, or CMFB refresh and share, meet on an edge";
             24: return "pdb_e high while br closed (R12)";
             25: return "CMFB preset missing in the first PON_CONV conversions after reset (R12)";
+            26: return "valid's delay differs from its known answer";
             default: return "other";
         endcase
     endfunction
@@ -131,6 +156,14 @@ module tb_ossrac_ctrl;
     real t_rst_rise = 0.0;
     real t_pdb_rise = 0.0;
     bit  pdb_prev = 1'b0;
+    real t_pre_full = -1.0e9;  // the last preset end at full rate
+    real t_half_cm = -1.0e9;   // br's last rise outside a preset
+    int  ka_from = -1;         // edge number that a known-answer delay counts from (-1: none)
+    int  ka_want = 0;          // the known answer, in ticks
+    string ka_what = "";
+    int  ka_seen = 0;          // known-answer delays checked
+    int  edge_rst = 0;         // the last edge before reset's release
+    bit  pon_pending = 1'b0;   // no preset has ended since reset's release
 
     // previous state of every line
     logic [2:0] p_s_o, p_sa_o, p_a_o, p_rst_o, p_cm_o, p_st_o;
@@ -153,6 +186,12 @@ module tb_ossrac_ctrl;
     endfunction
     function automatic bit even_ok();
         return pdb_e && ($realtime - t_pdb_rise >= WAKE_CONV * T_CONV_FULL);
+    endfunction
+    // the stage CMs: settling for PON_HOLD full-rate conversions after a preset ends at full
+    // rate, and for HALF_CONV half-rate conversions after a change to half rate
+    function automatic bit cm_ok();
+        if (br[0]) return $realtime - t_half_cm >= HALF_CONV * 2.0 * T_CONV_FULL;
+        else       return $realtime - t_pre_full >= PON_HOLD * T_CONV_FULL;
     endfunction
 
     // ------------------------------------------------------------------ stimulus values
@@ -178,6 +217,33 @@ module tb_ossrac_ctrl;
 
         // --- rules on the current tick -------------------------------------------------
         if (br[0] !== br[1] || br[0] !== br[2]) fail(12, "br differs between pairs");
+        // entering a mode: br's edges outside a preset, and the preset's end (rst_o and cm_o
+        // stop being high together); the known answers of valid's delay count from these edges
+        if (br[0] !== p_br[0] && !(rst_o[0] && cm_o[0])) begin
+            if (br[0]) begin
+                t_half_cm = t;
+                ka_from = edge_no; ka_want = KA_TO_HALF; ka_what = "br's rise";
+            end else begin
+                ka_from = edge_no; ka_want = KA_TO_FULL; ka_what = "br's fall";
+            end
+        end
+        if (p_rst_o[0] && p_cm_o[0] && !(rst_o[0] && cm_o[0])) begin
+            if (!br[0]) t_pre_full = t;
+            if (pon_pending) begin
+                ka_from = edge_rst; ka_want = br[0] ? KA_PON_HALF : KA_PON_FULL;
+                ka_what = br[0] ? "reset's release at half rate" : "reset's release at full rate";
+            end
+            pon_pending = 1'b0;
+        end
+        if (valid && !p_valid && ka_from >= 0) begin
+            ka_seen++;
+            $display("tb: valid rose %0d ticks after %s (known answer %0d)", edge_no - ka_from,
+                     ka_what, ka_want);
+            if (edge_no - ka_from != ka_want)
+                fail(26, $sformatf("%0d ticks after %s, known answer %0d", edge_no - ka_from,
+                                   ka_what, ka_want));
+            ka_from = -1;
+        end
         // a sample whose processing straddles a mode change is corrupt by definition
         if (br[0] !== p_br[0])
             for (int i = 0; i < nsamp; i++) if (!done_s[i]) bad_s[i] = 1'b1;
@@ -328,7 +394,7 @@ module tb_ossrac_ctrl;
                 // the residue now drives its node
                 node_v[k][st % 2]   = res_v[st];
                 node_id[k][st % 2]  = held_id[st];
-                node_bad[k][st % 2] = held_bad[st] || !bias_ok()
+                node_bad[k][st % 2] = held_bad[st] || !bias_ok() || !cm_ok()
                                       || ((st % 2 == 1) && !half && !even_ok());
                 node_acc[k][st % 2] = held_acc[st] + dgt * (1 << (6 - st));
             end
@@ -463,13 +529,13 @@ module tb_ossrac_ctrl;
 
         // power-on at full rate
         set_mode(1'b0);
-        #20 rst_n = 1'b1; t_rst_rise = $realtime;
-        segment("power-on, full rate", 120, PON_CONV + 3 + 1);
+        #20 rst_n = 1'b1; t_rst_rise = $realtime; edge_rst = edge_no; pon_pending = 1'b1;
+        segment("power-on, full rate", 120, PON_CONV + PON_HOLD + 3 + 1);
         // to half rate (the request arrives mid-conversion)
         seg_edges = '{0.0, 0.25, -0.25, 1.0, -1.0, 1.0 - e, -1.0 + e, 1.0 + e, -1.0 - e,
                       0.5, -0.5, 3.0, -3.0};
         set_mode(1'b1);
-        segment("full to half", 100, 2 + 2);
+        segment("full to half", 100, 2 + HALF_CONV + 2);
         // back to full rate: the even OTAs wake
         seg_edges = '{0.0, 0.25, -0.25, 1.0, -1.0, 1.0 - e, -1.0 + e, 0.5, -0.5};
         set_mode(1'b0);
@@ -479,9 +545,9 @@ module tb_ossrac_ctrl;
         segment("short half request", 60, 3 + WAKE_CONV + 3 + 2);
         // half rate again, then a reset while at half rate
         set_mode(1'b1);
-        segment("full to half, again", 60, 2 + 2);
+        segment("full to half, again", 60, 2 + HALF_CONV + 2);
         #3.3 rst_n = 1'b0;
-        #40 rst_n = 1'b1; t_rst_rise = $realtime;
+        #40 rst_n = 1'b1; t_rst_rise = $realtime; edge_rst = edge_no; pon_pending = 1'b1;
         segment("reset at half rate", 120, PON_CONV + 3 + 3 + 2);
         set_mode(1'b0);
         segment("half to full, again", 60, 3 + WAKE_CONV + 2);
@@ -489,6 +555,8 @@ module tb_ossrac_ctrl;
         for (int r = 0; r < NR; r++)
             if (rule_cnt[r] > 0) $display("tb: %0d x %s", rule_cnt[r], rule_name(r));
         $display("tb: %0d samples, %0d codes checked", nsamp, checked);
+        // two resets, two changes each way: six known-answer delays
+        if (ka_seen != 6) fail(26, $sformatf("%0d known-answer delays seen, 6 expected", ka_seen));
         $display("failures = %0d", failures);
         $finish;
     end

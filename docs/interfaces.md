@@ -87,6 +87,11 @@ CMFB preset after reset [R12]: for the first PON_CONV conversions every CMFB's r
 lines are high together (rst_o with cm_o, rf_e with cm_e; rst_e with them at full rate), so each
 sense cap sits between vcm and vbcm through the refresh caps' switches while the bias settles;
 the windows above follow from the next conversion boundary.
+valid after reset and mode changes [R6, R12]: low until the stage CMs have settled and the
+pipeline has filled: after a preset ending at full rate PON_HOLD + 3 conversions (9 + 3), after one
+ending at half rate 2, after a change to full rate WAKE_CONV + 3 (4 + 3), after a change to half
+rate HALF_CONV + 2 (6 + 2); parameters of rtl/ossrac_ctrl.sv set from the power run at tt
+(docs/failures/valid_cm_settling.md).
 
 Decisions into the logic, cmp[14:0]: cmp[2k-2] = d_lo, cmp[2k-1] = d_hi of stage k (k = 1..6),
 cmp[12] = f0, cmp[13] = f1, cmp[14] = f2.

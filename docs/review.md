@@ -25,7 +25,7 @@ Figures from `signoff sim` runs of this version (schematic unless named); runs n
 
 | # | what answers it | run | result |
 |---|---|---|---|
-| R12 | OTA power-down cuts the loads through the cascodes and keeps cmc at vbcm; OTA_e's vbcm held at OTA_o's (xvbh); pdb_e changes with br; CMFB preset for about PON_CONV x 100 ns after reset (rtl/ossrac_ctrl.sv, logic bench rule 25) | power at tt (benches/power.py, stage CMs per conversion) | 0 codes off after full-rate power-on; 2 codes off by 1 LSB after half-rate power-on; 1 code off by 2 LSB after full to half; 0 after half to full: open (signoff/pending) |
+| R12 | OTA power-down cuts the loads through the cascodes and keeps cmc at vbcm; OTA_e's vbcm held at OTA_o's (xvbh); pdb_e changes with br; CMFB preset for about PON_CONV x 100 ns after reset (rtl/ossrac_ctrl.sv, logic bench rule 25); valid held while the stage CMs settle: PON_HOLD 9 after a full-rate preset, HALF_CONV 6 after a change to half rate (logic bench rule 26, known answers) | power at tt (benches/power.py, stage CMs per conversion) | before the R16 change: 2 codes off by 1 LSB after half-rate power-on, 1 off by 2 LSB after full to half. Present circuit, two runs: the half-rate run stops at 2.670 us (R16), no figure; in the full-rate run the stage CMs are within 2 mV from the first valid sample with the holds, and the codes still off (176, 175) come from sub-ADC decisions (stage 2 near its threshold, stage 3 taking D = 0 at half rate), not from settling (docs/failures/valid_cm_settling.md): open (signoff/pending) |
 | R13 | vbcm replica at the main branch's drains with an error amp to vcm; CM feedforward replica on the summing nodes | pair runs outside the repository; power run at tt | steady stage CMs -8 to +3 mV at tt; the chain run at every corner has not finished (pending chain_cm) |
 | R14 | settle: equal warm-ups, CMs printed, edge inputs 40 mV off the thresholds, no figure on a failed measure | settle | tt met (0.0955, 0.338 mV); slow_cold stops, fast_hot takes different decisions (pending) |
 | R15 | stab with the switches as drawn, the CMFB loop in each phase | stab at three corners | all margins met (OTA >= 90.3 deg, CMFB >= 87.9 deg); stab_bootstrapped closed |

@@ -41,7 +41,10 @@ transient of about 25 to 30 minutes of wall time on its own core (the record's f
 run side by side), about 110 core-minutes for convert_full and about as much for convert_half at
 one corner. With the records run at tt only (the corners come with the next step), the whole
 `signoff run` is expected near 35 to 45 minutes of wall time on 8 cores, over the 30-minute aim.
-What would bring it back: a record with fewer conversions of warm-up (each segment spends 14 of
-its 47 conversions on power-up and pipeline fill, set by the logic's PON_CONV), two segments in
+What would bring it back: a record with fewer conversions of warm-up (each full-rate segment
+of the four-segment record spends 26 of its 60 conversions (6.0 us) on the preset, the CM hold
+after it and the pipeline fill, set by the logic's PON_CONV and PON_HOLD: 9 more than before the
+hold, docs/failures/valid_cm_settling.md; each half-rate segment, unchanged, the full-rate lead
+and 9 of its 27 half-rate conversions), two segments in
 place of four (less warm-up in all), and the corners' records as make targets outside CI with
 their results recorded. The whole .ci/run was not timed yet: see the closing lines of CI's log.
