@@ -68,16 +68,96 @@ With the fix, the reference decaps and the switch sizes of the same change (sche
   half-rate one, one thread); these stop before valid rises, so they give no codes;
 - decide finished at tt, slow_cold and fast_hot.
 
-No simulator aid (rshunt, gmin) is kept: the decks run on the circuit as drawn.
-
 The reference decaps are back in refnet (10 pF on vrefp and vrefn, 5 pF on vcm, sized in
 ip/refnet.sp): the references now have a capacitance of their own as on the chip.
 
-Still open: with the final circuit (R13 OTA, xmgk, decaps, 6 um switches, kickback delay),
-settle at slow_cold stopped again in its real-time run at 244.5 ns (timestep 2.5e-21, NaN
-solution as above; its stretched run finished). The first bad iterate at that step was not yet
-located: the gdb breakpoint on PSP's eval did not reach 244 ns within 10 minutes. The same trap
-(FE_INVALID) and an iteration dump started closer to the stop are the next step.
+## Second stop: a sub-ADC StrongARM's regeneration (settle, slow_cold, stretched run)
+Seen: with the final circuit (R13 OTA, xmgk, decaps, 6 um switches, kickback delay) settle at
+slow_cold had stopped in its real-time run at 244.5 ns. With the wire loads of this version
+(commit 8bf5061) that run finished (1.8 us) and the stretched run stopped instead, at
+12.8757 us (timestep 2.5e-21, NaN solution, "trouble with node vrefp"): full-rate conversion 6,
+0.9 ns after tick 7's edge, where st_o rises (the odd sub-ADC's strobe).
+
+How it was found: a copy of signoff's deck (the stretched run alone, tkf 125 ns, tkh 250 ns, to
+13 us, outside the repository) run under a preloaded library that wraps PSP's eval in
+psp103.osdi and, from 12.8745 us on, writes every Newton iterate (the prev_solve vector PSP is
+given) with the instance names and node numbers of every PSP device. It reproduced the stop at
+the same time point.
+
+First bad iterate: the step after 12.875737 us (166 ps; the steps had grown from 5 ps at the
+edge as the sub-ADC's slow strobe inverter, xmd1/xmd2 with L = 1.5 um, ramped sdb down).
+- the accepted step before it (155 ps) took the StrongARMs' clock sd from 0.10 to 0.70 V;
+  their tails stood at 0.33 V (0.58 V before the strobe: between strobes the tail has only the
+  input pair's subthreshold path, and 125 ns ticks let it rise to about vin - VT), inner nodes
+  dm/dp at 0.77/0.84 V, om/op kicked to 1.22 V by the reset PMOS;
+- iterate 1 of the failing step: sd 1.40 V (0.26 V above vddd), and in both StrongARMs of the
+  full-rate pair's odd sub-ADC (xpf.xsubo.xh, xpf.xsubo.xl) the tail at -1.17 V and dm at
+  -1.14/-1.20 V: xmt's current linearised at a 0.7 V gate step, with only the tail's
+  capacitance and the input devices in subthreshold to answer it;
+- iterate 2: the input devices' source-bulk junctions 1.2 V forward, with no limiting (PSP103
+  has no $limit, OSDI takes the iterate as it is): om -4443 V, op +1012 V, sd -4.5 V;
+- iterates 3 to 5: 3e4, 9e9, 1e81 V; iterate 6: NaN in all 3209 entries. ngspice then cut the
+  step by 8 from that iterate down to 2.5e-21 s, as above.
+No node floats here: sd is driven, and the tail and dm/dp are held by the input pair and the
+cascode devices as in any StrongARM between strobes. The stop is Newton's first step through a
+latch's regeneration taken with a large time step, which built-in models survive through their
+voltage limiting and PSP through OSDI does not. A reset path for the tail or dm/dp would be a
+change of ip/strongarm.sp, which this change leaves alone; whether one would cure the stop was
+not run.
+
+Two simulator aids were tried on it: trtol 1 instead of ngspice's default 7 (1 is what
+ngspice itself sets for any circuit with XSPICE devices), which keeps the step through a
+comparator's regeneration short enough for the first Newton iterate to stay near the solution,
+in settle alone (runs below); and cshunt (next section) in every transient deck. Both cure the
+stops run here and give the same settle figures at slow_cold (err_full 0.154 and 0.156 mV,
+err_half 2.455 and 2.453 mV, cm_diff 65.1 and 65.8 mV); cshunt is the one kept, since trtol 1
+costs about 2.6 times the CPU of settle at slow_cold (19 against 7 min) and more in the
+converter's records.
+
+## Runs for the second stop with trtol (settle, schematic, copies outside the repository unless named; the decks in the repository use cshunt instead)
+| run | setting | result | CPU |
+|---|---|---|---|
+| signoff sim, slow_cold, commit 8bf5061 | trtol 7 | real time finished (5,971 points); stretched stopped at 12.8757 us | 7.1 min |
+| stretched run alone, slow_cold, with the iterate log | trtol 7 | stopped at 12.8757 us (as above) | 4 min |
+| stretched run alone, slow_cold | trtol 1 | finished 35.8 us (28,553 points) | 12.8 min |
+| stretched run alone, slow_cold | reltol 1e-4, trtol 7 | finished 35.8 us (30,010 points) | 14.1 min |
+| signoff sim, slow_cold, this deck | trtol 1 | both runs finished (real time 11,413 points) | 18.9 min |
+| signoff sim, tt, this deck | trtol 1 | both runs finished (real time 11,575 points) | 18.4 min |
+| signoff sim, fast_hot, this deck | trtol 1 | both runs finished (real time 11,742 points, stretched 28,766) | 15.7 min |
+| this deck at slow_cold | trtol 0.1 | both runs finished (real time 24,612 points, stretched 42,178) | 28.4 min |
+| this deck at tt | trtol 7 | real time stopped at 1.7255 us (2.5e-21, NaN, "vrefp"); stretched finished (23,121 points) | 11.8 min |
+
+Figures (mV): signoff sim with trtol 1, and signoff's slow_cold deck run by ngspice with trtol 0.1:
+| corner | err_full_mv | err_full_stage2_mv | err_half_mv | cm_diff_mv |
+|---|---|---|---|---|
+| tt | 0.1003 | 0.126 | 0.2953 | 35.78 |
+| slow_cold | 0.1542 | 319.25 | 2.455 | 65.06 |
+| fast_hot | 0.018 | 0.0208 | 0.2188 | 25.17 |
+| slow_cold, trtol 0.1 | 0.1554 | 319.25 | 2.487 | 65.07 |
+
+The aid changed sevenfold (trtol 7 against 1) moved no reading of the real-time run at
+slow_cold: its 24 residue readings agree within 0.02 mV, its output CMs within 0.79 mV (the
+per-conversion prints, 1 ns into amp2 on a steep edge, within 1.1 mV). Changed tenfold
+(trtol 0.1 against 1, slow_cold, both runs), the figures moved by 0.001 mV (err_full_mv),
+0.004 mV (err_full_stage2_mv), 0.032 mV (err_half_mv) and 0.01 mV (cm_diff_mv); the 24
+readings of each run agree within 0.06 mV (differential) and 0.21 mV (CM).
+At tt, trtol 7 stopped the real-time run at 1.7255 us, 0.5 ns after tick 10 of the half-rate
+pair, where st_e (its even sub-ADC's strobe) rises: a strobe edge again, so most likely the
+same regeneration; its iterates were not logged.
+
+At slow_cold err_full_stage2_mv (319 mV) and err_half_mv (2.45 mV) are not integration
+effects: in the stretched run OTA_o's output CM sits at 0.54 to 0.59 V (0.60 V in the real-time
+run), and stage 2 took D = 0 for a +0.12 V residue in conversion 3 (settled 0.2394 V against
+-0.0798 V in the real-time run), as in the R13/R14 CM and threshold findings; the half-rate
+amp2 errors of conversions 2, 3 and 5 (1.2 to 2.5 mV) are far above the 0.06 mV that trtol
+moves; their cause was not traced. settle_half is missed at slow_cold (2.45 mV against 1 mV).
+
+Not run: settle at trtol 7 at fast_hot with this circuit; the iterate log at the tt stop; the
+other decks (convert segments, power, chain_cm) with trtol 1 or with the iterate log; the
+whole-converter segment's singular matrix at xadc.xp2.xcore.xota_o.cs (before the wire-load change) was not rerun. The
+convert decks run at trtol 7 (`set xtrtol=7`, docs/runtime.md) and hold fifteen StrongARMs, so
+the same stop may be behind their 'timestep too small' at trtol 7 (docs/runtime.md: the
+segment that stopped at 211 ns with trtol 7 finished with trtol 1).
 
 ## The simulator aid kept: cshunt, 0.1 fF from every node to ground
 
