@@ -1,6 +1,6 @@
-* subadc15: 1.5-bit sub-ADC of one pipeline stage, with the DAC selects latched once [R7] (72 devices)
+* subadc15: 1.5-bit sub-ADC of one pipeline stage, with the DAC selects latched once [R7] (74 devices)
 *
-* Two StrongARMs (strongarm.sp, 17 devices each) strobed by `strobe`: xh at +VR/4 (refp = thp,
+* Two StrongARMs (strongarm.sp, 18 devices each) strobed by `strobe`: xh at +VR/4 (refp = thp,
 * refn = thn) and xl at -VR/4 (refp = thn, refn = thp). The top level ties thp = t3 (0.64 V),
 * thn = t1 (0.56 V). xh.q = input above +VR/4 -> hi; xl.qb = input below -VR/4 -> lo.
 * Each comparator holds its decision from the strobe's rise until the next one. One that is still
@@ -36,7 +36,10 @@ xmd2 sdb strobe vssa vssa sg13_lv_nmos w=0.3u l=1.5u as=0.087p ad=0.087p ps=1.18
 * second inverter: drives both comparators' tails and reset PMOS (about 30 fF), edge near 60 ps
 xmd3 sd sdb vddd vddd sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 xmd4 sd sdb vssa vssa sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-* ---- comparators (sizes in strongarm.sp: about 7 mV offset sigma, budget 10 mV)
+* ---- comparators (default sizes, strongarm.sp: 4u x 0.6u inputs, about 6 to 7.6 mV offset sigma
+* over 8 draws in the thresholds bench at tt; 3 sigma of both plus the CM shift 23 mV, budget 30 mV).
+* Input capacitance a side, both comparators (ac at 0.6 V, tt): 11.8 fF with the strobe low and
+* 58 fF once decided (3u x 0.4u and one tail: 8.0 and 30 fF).
 xh inp inn thp thn sd hi hib vdda vssa strongarm
 xl inp inn thn thp sd lob lo vdda vssa strongarm
 * wire loads: the two comparators sit side by side, outputs about 20 um long

@@ -41,7 +41,9 @@ specification's (signoff/ossrac.limits.toml); the project's own rows are in sign
 | startup_zero / startup_ramp | from the zero-current state / 10 ms ramp (startup_hold) | <= 5 us | 0.32 / 0 | 0.38 / 0 | 0.32 / 0 |
 | ota_headroom | smallest Vds - Vdsat at +-0.16 V outputs (ota_margins) | >= 0 mV | 43.4 | 11.8 | -90.5 (missed) |
 | switch_spread | input switch on-resistance spread 0.44-0.76 V (ron) | <= 300 ohm | 96.5 | 187.9 | 61.5 |
-| decision_time | sub-ADC decision, 10 uV from threshold (decide) | <= 12.5 ns | 0.33 | 0.52 | 0.27 |
+| decision_time | sub-ADC decision, 10 uV from threshold (decide) | <= 12.5 ns | 1.13 | 1.39 | 1.12 |
+| subadc_threshold / flash_threshold | largest threshold error, residue CM +-10 mV, no mismatch (thresholds) | <= 30 / 16 mV | 4.53 / 2.56 | 4.51 / 4.55 | 4.55 / 4.57 |
+| subadc_threshold_mismatch / flash_threshold_mismatch | the same, 3 sigma of 8 fixed-seed draws (thresholds) | <= 30 / 16 mV | 23.03 / 15.33 | - | - |
 | decision_agree / flash_bits | code/DAC disagreement, flash errors at +-5 mV (decide, flash) | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
 | logic_bench / logic_reset | failures, unknown outputs (logic, Icarus) | 0 | 0 / 0 | - | - |
 

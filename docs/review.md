@@ -13,7 +13,7 @@ run that was not made says so.
 | R4 | telescopic headroom: tail at 0 V at slow_cold; NMOS cascode out of saturation at the swing floor at fast_hot | pseudo-differential NMOS input (no tail), vcmi from a replica of the input device, regulated NMOS cascodes (ip/ota_tel.sp) | ota_margins: smallest Vds - Vdsat with outputs at +-0.16 V | 43.4 mV at tt, 11.8 mV at slow_cold, -90.5 mV at fast_hot (missed: open in signoff/pending) |
 | R5 | model: finite gain divided only the v_in term | waits for the model | model known-answer test | not built yet (the model is listed in signoff/pending) |
 | R6 | wake-up and power-on: CMFB state lost, valid rises while codes are wrong | OTA power-down cuts current with series devices and holds cmc at vbcm; the even CMFB keeps refreshing at half rate (rf_e); valid is held low for PON_CONV + 3 conversions after reset and WAKE_CONV after a wake (parameters of rtl/ossrac_ctrl.sv) | power-on: every convert segment starts from every node at 0 V and reads codes from valid's first rise; mode change: the power run switches full to half rate | the power run at tt (power bench) ran from power-on through the change to half rate: 1.076 mW at full rate, 0.519 mW at half rate, ratio 0.483; codes were not checked there. The half-to-full run and codes checked from the first valid conversion are open (mode_change_bench in signoff/pending) |
-| R7 | slow_cold: the DAC and the code use two readings of one comparator | subadc15 latches both decisions at amp's rise; the DAC selects and d_hi/d_lo are the same latched bits | decide: 10 uV from the threshold, decision time and code/DAC agreement | t_decide 0.330 ns at tt, 0.525 ns at slow_cold, 0.275 ns at fast_hot against a 12.5 ns deadline; code_dac_mismatch 0 at all three (decide bench). An undecided comparator leaves its previous bit, not D = 0 (docs/interfaces.md): both code and DAC take it, and such an input is within microvolts of the threshold |
+| R7 | slow_cold: the DAC and the code use two readings of one comparator | subadc15 latches both decisions at amp's rise; the DAC selects and d_hi/d_lo are the same latched bits | decide: 10 uV from the threshold, decision time and code/DAC agreement | t_decide 1.13 ns at tt, 1.39 ns at slow_cold, 1.12 ns at fast_hot against a 12.5 ns deadline with the split-tail comparator (0.330, 0.525, 0.275 ns in the first run); code_dac_mismatch 0 at all three (decide bench). An undecided comparator leaves its previous bit, not D = 0 (docs/interfaces.md): both code and DAC take it, and such an input is within microvolts of the threshold |
 | R8 | quarter rate needs a switch between the odd caps and OTA_o | x_o in ip/pair_core.sp, open in phase 3 | settle and stab include x_o | present in every pair run (settle, convert). The floorplan's reserved site waits for the layout |
 | R9 | settle stimulus too small, and amp2's worst start states not reached | settle steps at +-0.32 V; at half rate +0.20 and -0.04 V put the stage-1 residue on stage 2's decision edges (+-80 mV) | settle at tt | the stimulus is in benches/settle.sp's header; at tt the real-time run gave the residues above (stage 1 at full rate 0.32007, -0.32001, 0.07990, -0.07992 V; half-rate amp1 0.31999, -0.31994, 0.08028, -0.07989 V); the settled comparison does not finish (settle stops, signoff/pending) |
 | R10 | CI runtime | the convert record runs in segments side by side (benches/convert_seg.py); lean drivers and comparators; saved nodes only | minutes of one convert_full run at tt and of the whole CI run | docs/runtime.md: one whole-converter run at tt simulates about 0.2 us a minute (a 128-sample record would take over an hour in one run), so the record runs in four segments side by side: 37 min for convert_full at tt (SNDR 48.94 dB) with 8 cores shared, three of its segments run twice after ngspice stopped them; the whole CI run's minutes are printed at the end of .ci/run |

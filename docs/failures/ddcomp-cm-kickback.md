@@ -32,3 +32,9 @@ of t0, t2, t4 to a shared drain with a reset PMOS), so each tap carries three ki
 each residue node. benches/flash.sp at tt: flash_errors = 0 at +-5 mV, and also 0 with the steps
 at +-2 mV around each threshold (same deck, steps edited; schematic). Closed for tt; the corners
 are still to be run.
+
+Update (comparator): ip/strongarm.sp now has one tail a pair, each pair a signal device and the
+reference it is compared with, so a CM difference between signal and taps moves a threshold by
+about 0.2 mV a mV instead of 0.3 to 1.4 (docs/failures/flash-threshold-cm.md). benches/flash.sp:
+flash_errors 0 at tt, slow_cold and fast_hot (schematic). The settle runs at fast_hot described in
+settle_edge_inputs.md have not been repeated with this comparator.
