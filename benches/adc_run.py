@@ -4,9 +4,9 @@ header and the cells' netlist from signoff ($SIGNOFF_HEADER, $SIGNOFF_NETLIST), 
 one bench go side by side, one ngspice thread each.
 
 One integration setting for every run (no retries): gear, reltol 1e-3, the sources ramped over
-the first 200 ns, KLU, largest step 2 ns, and 0.1 fF from every node to ground (cshunt, the one
-simulator aid: docs/failures/vrefp_timestep.md); ngspice's default trtol of 7 is kept with the logic's
-XSPICE devices in the circuit (`set xtrtol=7`; docs/runtime.md gives the records run both ways).
+the first 200 ns, KLU, largest step 2 ns, and trtol 1, the one simulator aid (the value ngspice
+itself takes for a circuit with XSPICE devices; with `set xtrtol=7` a large step through a
+StrongARM's regeneration stopped runs: docs/failures/vrefp_timestep.md, docs/runtime.md).
 A run that ngspice stops, or that ends without its data file, fails the bench.
 """
 import os
@@ -16,7 +16,7 @@ import sys
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-OPTIONS = "method=gear reltol=1e-3 ramptime=200n klu cshunt=1e-16"
+OPTIONS = "method=gear reltol=1e-3 trtol=1 ramptime=200n klu"
 TMAX = "2n"
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 # ngspice prints these when it gives up on a run
@@ -78,7 +78,7 @@ def prepare(folder, text):
     with open(os.path.join(folder, "run.sp"), "w") as f:
         f.write(text)
     kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set xtrtol=7",
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue",
              f"setcs sourcepath = ( $sourcepath '{ROOT}' )"]
     lines += [f"osdi {os.path.join(kit, f)}" for f in OSDI]
     with open(os.path.join(folder, ".spiceinit"), "w") as f:

@@ -24,9 +24,10 @@ chain_cm: output CM of the six MDAC stages at the end of amplification, full rat
 .include benches/phases.inc
 .include ip/stage_pair.sp
 .param tk=6.25n
-* cshunt: 0.1 fF from every node to ground, the one simulator aid (R16: ngspice then finishes where
-* it stopped; docs/failures/vrefp_timestep.md gives the runs with 1e-17 to 1e-15 F)
-.option method=trap reltol=1e-3 ramptime=200n klu cshunt=1e-16
+* trtol 1 (ngspice's default is 7): the one simulator aid (R16). PSP through OSDI has no voltage
+* limiting, and a large step through a StrongARM's regeneration threw the first Newton iterate
+* volts off; docs/failures/vrefp_timestep.md gives the runs with trtol 7, 1 and 0.1
+.option method=trap reltol=1e-3 trtol=1 ramptime=200n klu
 * One integration setting (R16): trapezoidal, reltol 1e-3, KLU, largest step 2 ns. With gear the
 * run stopped with 'timestep too small' at vrefp (tt at 1.95 us, fast_hot at 0.80 us; with
 * rshunt=1e10 at 0.60 us, with 7.5 pF on the references at 0.10 us: docs/failures/

@@ -70,9 +70,10 @@ cdh d_hi 0 5f
 cdl d_lo 0 5f
 * power-on: comparators read hi = 0 and lo = 0 (D = 0); the latches follow while amp is low
 .ic v(xdut.hi)=0 v(xdut.hib)=1.2 v(xdut.lob)=1.2 v(xdut.lo)=0
-* cshunt: 0.1 fF from every node to ground, the one simulator aid (R16: ngspice then finishes where
-* it stopped; docs/failures/vrefp_timestep.md gives the runs with 1e-17 to 1e-15 F)
-.option method=gear reltol=1e-4 cshunt=1e-16
+* trtol 1 (ngspice's default is 7): the one simulator aid (R16). PSP through OSDI has no voltage
+* limiting, and a large step through a StrongARM's regeneration threw the first Newton iterate
+* volts off; docs/failures/vrefp_timestep.md gives the runs with trtol 7, 1 and 0.1
+.option method=gear reltol=1e-4 trtol=1
 .save v(strobe) v(amp) v(d_hi) v(d_lo) v(sh) v(shb) v(sl) v(slb) v(sz) v(szb) v(vdda) v(vddd)
 + v(xdut.hi) v(xdut.hib) v(xdut.lo) v(xdut.lob) i(vda) i(vdd)
 + v(xdut.xh.om) v(xdut.xh.op) v(xdut.xl.om) v(xdut.xl.op) v(xdut.sd)

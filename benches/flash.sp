@@ -41,9 +41,10 @@ cf2 f2 0 5f
 * power-on: every comparator latch reads q = 0, qb = 1
 .ic v(f0)=0 v(xdut.f0b)=1.2 v(f1)=0 v(xdut.f1b)=1.2
 + v(f2)=0 v(xdut.f2b)=1.2
-* cshunt: 0.1 fF from every node to ground, the one simulator aid (R16: ngspice then finishes where
-* it stopped; docs/failures/vrefp_timestep.md gives the runs with 1e-17 to 1e-15 F)
-.option method=gear reltol=1e-4 cshunt=1e-16
+* trtol 1 (ngspice's default is 7): the one simulator aid (R16). PSP through OSDI has no voltage
+* limiting, and a large step through a StrongARM's regeneration threw the first Newton iterate
+* volts off; docs/failures/vrefp_timestep.md gives the runs with trtol 7, 1 and 0.1
+.option method=gear reltol=1e-4 trtol=1
 .save v(strobe) v(f0) v(f1) v(f2) v(vdda) i(vda)
 .tran 0.1n 600n
 .control

@@ -30,9 +30,10 @@ c2 b2 0 0.3p
 c3 b3 0 0.3p
 c4 b4 0 0.3p
 c5 b5 0 0.3p
-* cshunt: 0.1 fF from every node to ground, the one simulator aid (R16: ngspice then finishes where
-* it stopped; docs/failures/vrefp_timestep.md gives the runs with 1e-17 to 1e-15 F)
-.option method=gear reltol=1e-4 cshunt=1e-16
+* trtol 1 (ngspice's default is 7): the one simulator aid (R16). PSP through OSDI has no voltage
+* limiting, and a large step through a StrongARM's regeneration threw the first Newton iterate
+* volts off; docs/failures/vrefp_timestep.md gives the runs with trtol 7, 1 and 0.1
+.option method=gear reltol=1e-4 trtol=1
 .control
 tran 0.1n 100n
 let rmin = 1e9

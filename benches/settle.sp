@@ -42,9 +42,10 @@ settle: first-pair residue against its settled value, full-scale steps, both mod
 * inputs of the six conversions that count, differential (table above)
 .param f0=0.32 f1=-0.32 f2=0.020 f3=0.060 f4=-0.020 f5=-0.060
 .param h0=0.32 h1=-0.32 h2=0.180 h3=0.220 h4=-0.180 h5=-0.220
-* cshunt: 0.1 fF from every node to ground, the one simulator aid (R16: ngspice then finishes where
-* it stopped; docs/failures/vrefp_timestep.md gives the runs with 1e-17 to 1e-15 F)
-.option method=gear reltol=1e-3 ramptime=200n cshunt=1e-16
+* trtol 1 (ngspice's default is 7): the one simulator aid (R16). PSP through OSDI has no voltage
+* limiting, and a large step through a StrongARM's regeneration threw the first Newton iterate
+* volts off; docs/failures/vrefp_timestep.md gives the runs with trtol 7, 1 and 0.1
+.option method=gear reltol=1e-3 trtol=1 ramptime=200n
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}

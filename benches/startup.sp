@@ -25,9 +25,10 @@ xl3 i3 vdda 0 ibload
 xl4 i4 vdda 0 ibload
 xl5 i5 vdda 0 ibload
 xl6 i6 vdda 0 ibload
-* cshunt: 0.1 fF from every node to ground, the one simulator aid (R16: ngspice then finishes where
-* it stopped; docs/failures/vrefp_timestep.md gives the runs with 1e-17 to 1e-15 F)
-.option method=gear reltol=1e-4 cshunt=1e-16
+* trtol 1 (ngspice's default is 7): the one simulator aid (R16). PSP through OSDI has no voltage
+* limiting, and a large step through a StrongARM's regeneration threw the first Newton iterate
+* volts off; docs/failures/vrefp_timestep.md gives the runs with trtol 7, 1 and 0.1
+.option method=gear reltol=1e-4 trtol=1
 .control
 save i(va1) i(va2) i(va3) i(va4) i(va5) i(va6)
 tran 5n 20u 0 20n uic

@@ -42,9 +42,10 @@ vab5 qb5 ib5 0
 xlb5 ib5 vdb 0 ibload
 vab6 qb6 ib6 0
 xlb6 ib6 vdb 0 ibload
-* cshunt: 0.1 fF from every node to ground, the one simulator aid (R16: ngspice then finishes where
-* it stopped; docs/failures/vrefp_timestep.md gives the runs with 1e-17 to 1e-15 F)
-.option method=gear reltol=1e-4 cshunt=1e-16
+* trtol 1 (ngspice's default is 7): the one simulator aid (R16). PSP through OSDI has no voltage
+* limiting, and a large step through a StrongARM's regeneration threw the first Newton iterate
+* volts off; docs/failures/vrefp_timestep.md gives the runs with trtol 7, 1 and 0.1
+.option method=gear reltol=1e-4 trtol=1
 .control
 save i(vaa1) i(vaa2) i(vaa3) i(vaa4) i(vaa5) i(vaa6) i(vab1) i(vab2) i(vab3) i(vab4) i(vab5) i(vab6)
 tran 10n 10.03m 0 2u uic

@@ -47,9 +47,10 @@ cf2 f2 0 5f
 * start: every latch as the ramp's start (-0.25 V) leaves it
 .ic v(f0)=0 v(xfl.f0b)={vdd} v(f1)=0 v(xfl.f1b)={vdd} v(f2)=0 v(xfl.f2b)={vdd}
 + v(xsub.hi)=0 v(xsub.hib)={vdd} v(xsub.lo)={vdd} v(xsub.lob)=0
-* cshunt: 0.1 fF from every node to ground, the one simulator aid (R16: ngspice then finishes where
-* it stopped; docs/failures/vrefp_timestep.md gives the runs with 1e-17 to 1e-15 F)
-.option method=gear reltol=1e-4 cshunt=1e-16
+* trtol 1 (ngspice's default is 7): the one simulator aid (R16). PSP through OSDI has no voltage
+* limiting, and a large step through a StrongARM's regeneration threw the first Newton iterate
+* volts off; docs/failures/vrefp_timestep.md gives the runs with trtol 7, 1 and 0.1
+.option method=gear reltol=1e-4 trtol=1
 .control
 tran 0.1n 25.45u 0 2n
 meas tran vsa find v(vdda) at=1n

@@ -16,9 +16,10 @@ wake_cm: the even OTA's output CM in the first conversions after half rate gives
 .include benches/phases.inc
 .include benches/nextload.inc
 .include ip/stage_pair.sp
-* cshunt: 0.1 fF from every node to ground, the one simulator aid (R16: ngspice then finishes where
-* it stopped; docs/failures/vrefp_timestep.md gives the runs with 1e-17 to 1e-15 F)
-.option method=trap reltol=1e-3 klu cshunt=1e-16
+* trtol 1 (ngspice's default is 7): the one simulator aid (R16). PSP through OSDI has no voltage
+* limiting, and a large step through a StrongARM's regeneration threw the first Newton iterate
+* volts off; docs/failures/vrefp_timestep.md gives the runs with trtol 7, 1 and 0.1
+.option method=trap reltol=1e-3 trtol=1 klu
 .param tsw=2u
 * One integration setting, as benches/chain_cm.sp (trapezoidal: gear stopped that deck with
 * 'timestep too small'). Warm start as there: each CMFB's caps start at their steady charge

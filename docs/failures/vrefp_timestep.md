@@ -105,16 +105,15 @@ voltage limiting and PSP through OSDI does not. A reset path for the tail or dm/
 change of ip/strongarm.sp, which this change leaves alone; whether one would cure the stop was
 not run.
 
-Two simulator aids were tried on it: trtol 1 instead of ngspice's default 7 (1 is what
-ngspice itself sets for any circuit with XSPICE devices), which keeps the step through a
-comparator's regeneration short enough for the first Newton iterate to stay near the solution,
-in settle alone (runs below); and cshunt (next section) in every transient deck. Both cure the
-stops run here and give the same settle figures at slow_cold (err_full 0.154 and 0.156 mV,
-err_half 2.455 and 2.453 mV, cm_diff 65.1 and 65.8 mV); cshunt is the one kept, since trtol 1
-costs about 2.6 times the CPU of settle at slow_cold (19 against 7 min) and more in the
-converter's records.
+Fix: one stated simulator aid, trtol 1 instead of ngspice's default 7 (1 is what ngspice itself
+sets for any circuit with XSPICE devices; the converter's decks had restored 7 with `set
+xtrtol=7`): the truncation-error tolerance that sizes the time step through fast edges. It keeps
+the step through a comparator's regeneration short enough for the first Newton iterate to stay
+near the solution. Every transient deck now runs with it (benches/*.sp, benches/adc_run.py),
+except pair_settle, whose extracted pair finishes without it. A second aid, cshunt, was tried
+and dropped (last section).
 
-## Runs for the second stop with trtol (settle, schematic, copies outside the repository unless named; the decks in the repository use cshunt instead)
+## Runs for the second stop (settle, schematic, copies outside the repository unless named)
 | run | setting | result | CPU |
 |---|---|---|---|
 | signoff sim, slow_cold, commit 8bf5061 | trtol 7 | real time finished (5,971 points); stretched stopped at 12.8757 us | 7.1 min |
@@ -159,16 +158,15 @@ convert decks run at trtol 7 (`set xtrtol=7`, docs/runtime.md) and hold fifteen 
 the same stop may be behind their 'timestep too small' at trtol 7 (docs/runtime.md: the
 segment that stopped at 211 ns with trtol 7 finished with trtol 1).
 
-## The simulator aid kept: cshunt, 0.1 fF from every node to ground
+## A second aid tried and dropped: cshunt, 0.1 fF from every node to ground
 
 The clean-clone CI run of commit 8bf5061 (.ci/run, schematic, no aid) stopped in five places:
 settle at tt (real-time run, 1.7255 us, NaN at vrefp), thresholds at slow_cold (8.51 us), one
 convert_full segment at tt (segment 2, 1.904 us; KLU reported a singular matrix at
 xadc.xp2.xcore.xota_o.cs before the stop), the power run's half-rate part at tt (2.67 us) and
-settle at slow_cold (244.5 ns, as before). `.option cshunt=C` makes ngspice put a capacitor C
-from every node to ground. A node held only by a gate's nonlinear charge then also has a linear
-C/h in its Newton matrix, which bounds the first iterate of a step; 0.1 fF is below the wire of
-any drawn net (the extracted pair's nets carry 1 to 100 fF), so it stands for no real load.
+settle at slow_cold (its stretched run, at 12.876 us, as above). `.option cshunt=C` makes
+ngspice put a capacitor C from every node to ground (0.1 fF is below the wire of any drawn net:
+the extracted pair's nets carry 1 to 100 fF).
 
 Runs of the decks that CI wrote (copies of its run folders, outside the repository, one thread
 each; figures in mV):
@@ -179,8 +177,8 @@ each; figures in mV):
 | thresholds (slow_cold) | stopped at 8.51 us | finished: sub 14.520, flash 18.559 | finished: sub 14.518, flash 18.558 | not run |
 | convert_full segment 2 (tt) | stopped at 1.904 us | not run | finished (1282 CPU s for 5.1 us) | not run |
 
-With the aid in the decks of the repository (`signoff sim signoff/ossrac.toml BENCH --corner C`,
-schematic): settle at slow_cold finished both runs (it had stopped at 244.5 ns): err_full 0.156,
+With cshunt in the decks of the repository (commit 9301718, `signoff sim signoff/ossrac.toml
+BENCH --corner C`, schematic, trtol 7 in the converter's decks): settle at slow_cold finished both runs (it had stopped at 244.5 ns): err_full 0.156,
 err_half 2.45 (missed: half amp2 readings of 1.2 to 2.5 mV, with the stretched run's output CM
 up to 66 mV below the real-time run's), stage 2 of full conversion 3 with different decisions;
 power at tt finished both parts (its half-rate part had stopped at 2.67 us): 1.084 mW, 0.5615
@@ -195,7 +193,9 @@ decisions (half amp2 conversion 3 at 1e-16, residue 40 mV from stage 2's thresho
 by about as much, so an input 20 to 40 mV from a threshold falls on either side depending on
 small changes. That is settle's own open item (signoff/pending), not a figure of the aid.
 
-So every transient deck keeps `.option cshunt=1e-16` with its one integration setting
-(benches/*.sp, benches/adc_run.py), except pair_settle, whose extracted pair finishes without it
-and carries 1 fF or more on every net. stab (.ac) keeps its rshunt=1e12 for the operating
-point, and neither it nor noise uses cshunt.
+It does not cure the stops; it moves them. The record convert_half at tt with cshunt in every
+segment (`signoff sim signoff/ossrac.toml convert_half --corner tt`, trtol 7) stopped in three of
+its four segments (at 4.545 us, 0.377 us and 0.207 us), where the same record without it, in the
+CI run of commit 8bf5061, had finished all four. The segment that stopped at 0.207 us, run again
+to 1.2 us with trtol 1, finished both with cshunt and without it (253 and 247 CPU s). So the
+decks keep trtol 1 and no cshunt.
