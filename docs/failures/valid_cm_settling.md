@@ -67,8 +67,9 @@ output at the end of amplify, read from the same data files, shows the following
 Both runs at tt; the corners were not run.
 
 ## Still open
-- Stage 3's half-rate decisions (D = 0 with 169 mV at its input) are for the sub-ADC and its
-  strobe and latch timing at half rate (review R7); not investigated here.
+- Stage 3's half-rate decisions (D = 0 with 169 mV at its input): the shared-tail comparator's
+  threshold follows the input CM, 26 mV low at half rate; strobe, latches and DAC selects do
+  what the logic asks (docs/failures/half_rate_subadc_cm.md).
 - The power bench's DC input is 8 mV from stage 2's threshold, so its code checks count
   redundancy choices as well as settling.
 - The half-rate run stops at 2.670 us (R16). The half-rate power-on codes past the third, and
