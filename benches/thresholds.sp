@@ -87,12 +87,14 @@ let th_sub_lo_dn = 1000*vq_l2 - 1
 let th_fl_m_dn = 1000*vq_f02 - 1
 let th_fl_0_dn = 1000*vq_f12 - 1
 let th_fl_p_dn = 1000*vq_f22 - 1
-let sub_e = vector(4)
+* each error starts from a sentinel (1e9 mV): a reading that fails keeps it, so it can never
+* pass (vector(n) alone holds 0 .. n-1, which a stopped run once printed as 3 and 5 mV)
+let sub_e = vector(4)*0 + 1e9
 let sub_e[0] = abs(th_sub_hi_up - 80)
 let sub_e[1] = abs(th_sub_lo_up + 80)
 let sub_e[2] = abs(th_sub_hi_dn - 80)
 let sub_e[3] = abs(th_sub_lo_dn + 80)
-let fl_e = vector(6)
+let fl_e = vector(6)*0 + 1e9
 let fl_e[0] = abs(th_fl_m_up + 160)
 let fl_e[1] = abs(th_fl_0_up)
 let fl_e[2] = abs(th_fl_p_up - 160)
@@ -103,6 +105,16 @@ let sub_err_max_mv = vecmax(sub_e)
 let flash_err_max_mv = vecmax(fl_e)
 print th_sub_hi_up th_sub_lo_up th_fl_m_up th_fl_0_up th_fl_p_up
 print th_sub_hi_dn th_sub_lo_dn th_fl_m_dn th_fl_0_dn th_fl_p_dn
-print sub_err_max_mv flash_err_max_mv
+* no figure when the run stopped short ('timestep too small') or a reading failed
+let tlast = time[length(time)-1]
+if tlast < 25.4u
+  echo "thresholds: the run stopped at $&tlast s; no figure printed"
+else
+  if sub_err_max_mv > 1e8 | flash_err_max_mv > 1e8
+    echo "thresholds: a reading failed; no figure printed"
+  else
+    print sub_err_max_mv flash_err_max_mv
+  end
+end
 .endc
 .end
