@@ -21,47 +21,80 @@ pairs feed a 2-bit flash; digital correction adds the digits.
 
 ## Results
 
-Every figure is from the schematic (ngspice 45, the kit's PSP models, junction areas and
-estimated wire loads), from `signoff sim signoff/ossrac.toml BENCH --corner CORNER`; the
-model, the drawn pair and the extracted netlist are not built yet. Limits are the
-specification's (signoff/ossrac.limits.toml); the project's own rows are in signoff/ossrac.toml.
+Every figure here is from the schematic (ngspice 45, the kit's PSP models, junction areas and
+estimated wire loads) unless named, and each names its run. Limits are the specification's
+(signoff/ossrac.limits.toml); the project's own rows are in signoff/ossrac.toml. The behavioural
+model, the logic's flow and the datasheet are not built yet (signoff/pending).
+Every transient deck runs with one integration setting and trtol 1, the one simulator aid
+(PSP through OSDI has no voltage limiting; docs/failures/vrefp_timestep.md).
 
-| row | figure | limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|---|
-| convert_full_tt | SNDR, 10 MS/s, 128 samples at bin 61 (convert_full) | >= 45 dB | 48.94 (SFDR 58.96) | not run (pending) | not run (pending) |
-| convert_half_tt | SNDR, 5 MS/s, 64 samples at bin 29 (convert_half) | >= 45 dB | 49.54 (SFDR 58.39) | not run (pending) | not run (pending) |
-| ota_pm_full / ota_pm_half | OTA loop phase margin with stage loads (stab) | >= 60 deg | 109.3 / 109.3 | 78.6 / 78.6 | 98.7 / 98.7 |
-| cmfb_pm_full / cmfb_pm_half | CMFB loop phase margin (stab) | >= 50 deg | 144.3 / 141.6 | 102.6 / 102.6 | 142.3 / 139.3 |
-| settle_full | stage-1 residue error at the end of amplification, full-scale steps (settle) | <= 1 mV | stops in ngspice (pending); 0.089 in an earlier finished run | stops in ngspice (pending) | stops in ngspice (pending) |
-| settle_half | first-pair residue error, amp1 and amp2 (settle) | <= 1 mV | stops in ngspice (pending); 3.4 in an earlier finished run | stops in ngspice (pending) | stops in ngspice (pending) |
-| noise | input-referred noise, an estimate from .noise (noise) | <= 0.3 LSB | 0.107 | 0.147 | 0.124 |
-| power_full | supply power at 10 MS/s (power) | <= 3.2 mW | 1.076 (half rate 0.519) | - | - |
-| power_ratio | half-rate over full-rate power (power) | <= 0.6 | 0.483 | - | - |
-| startup | bias start-up from 0 V, 1 us ramp (startup) | <= 5 us | 1.00 | 1.07 | 0.98 |
-| startup_zero / startup_ramp | from the zero-current state / 10 ms ramp (startup_hold) | <= 5 us | 0.32 / 0 | 0.38 / 0 | 0.32 / 0 |
-| ota_headroom | smallest Vds - Vdsat at +-0.16 V outputs (ota_margins) | >= 0 mV | 43.4 | 11.8 | -90.5 (missed) |
-| switch_spread | input switch on-resistance spread 0.44-0.76 V (ron) | <= 300 ohm | 96.5 | 187.9 | 61.5 |
-| decision_time | sub-ADC decision, 10 uV from threshold (decide) | <= 12.5 ns | 1.13 | 1.39 | 1.12 |
-| subadc_threshold / flash_threshold | largest threshold error, residue CM +-10 mV, no mismatch (thresholds) | <= 30 / 16 mV | 4.53 / 2.56 | 4.51 / 4.55 | 4.55 / 4.57 |
-| subadc_threshold_mismatch / flash_threshold_mismatch | the same, 3 sigma of 8 fixed-seed draws (thresholds) | <= 30 / 16 mV | 23.03 / 15.33 | - | - |
-| decision_agree / flash_bits | code/DAC disagreement, flash errors at +-5 mV (decide, flash) | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| logic_bench / logic_reset | failures, unknown outputs (logic, Icarus) | 0 | 0 / 0 | - | - |
+The table is what `signoff run signoff/ossrac.toml` printed for each row in the clean-clone CI
+run of commit 568b4f2 (docs/runtime.md; the commits after it change the docs and the pending
+list only): the worst value over the corners the row holds (tt, slow_cold, fast_hot, 1.14 to
+1.26 V, -20 to 85 C), where it fell, and the range.
+That run failed (SIGNOFF FAIL): power_full, power_ratio, subadc_threshold and flash_threshold
+gave no value (the power run's time-out, a stop at fast_hot) and had no pending row; they are on
+signoff/pending now, which was not run again.
+
+| row | verdict | as printed |
+|---|---|---|
+| sndr_full | fail (pending) | there is no [[bench]] named model yet |
+| sfdr_full | fail (pending) | there is no [[bench]] named model yet |
+| sfdr_half | fail (pending) | there is no [[bench]] named model yet |
+| dnl_full | fail (pending) | there is no [[bench]] named model yet |
+| dnl_half | fail (pending) | there is no [[bench]] named model yet |
+| missing_full | fail (pending) | there is no [[bench]] named model yet |
+| missing_half | fail (pending) | there is no [[bench]] named model yet |
+| agreement | error (pending) | 3 of 3 runs gave no value: at tt, the command of bench convert_full exited with 1: meas.codes.CodeError: time must be one increasing vector; see build/signoff/ossrac/spec ... |
+| settle_full | error (pending) | 3 of 3 runs gave no value: at tt, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/signoff/ossrac/spec/settle/tt/run.log |
+| settle_half | error (pending) | 3 of 3 runs gave no value: at tt, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/signoff/ossrac/spec/settle/tt/run.log |
+| ota_pm_full | pass | 90.2563 deg (at least 60) at fast_hot; 3 values from 90.256 to 93.821 |
+| ota_pm_half | pass | 91.3639 deg (at least 60) at fast_hot; 3 values from 91.364 to 96.783 |
+| cmfb_pm_full | pass | 87.9108 deg (at least 50) at slow_cold; 3 values from 87.911 to 89.762 |
+| cmfb_pm_half | pass | 91.4694 deg (at least 50) at fast_hot; 3 values from 91.469 to 108.14 |
+| noise | pass | 0.123289 LSB rms (at most 0.3) at fast_hot; 3 values from 0.095283 to 0.12329 |
+| power_full | error | 1 of 1 runs gave no value: at tt, the command of bench power had not finished after 60 minutes (patience = 3 triples every time-out); see build/signoff/ossrac/spec/power/ ... |
+| power_ratio | error | 1 of 1 runs gave no value: at tt, the command of bench power had not finished after 60 minutes (patience = 3 triples every time-out); see build/signoff/ossrac/spec/power/ ... |
+| startup | pass | 1.07175 us (at most 5) at slow_cold; 3 values from 0.97641 to 1.0717 |
+| convert_full_tt | error (pending) | 1 of 1 runs gave no value: at tt, the command of bench convert_full exited with 1: meas.codes.CodeError: time must be one increasing vector; see build/signoff/ossrac/spec ... |
+| convert_full | error (pending) | 3 of 3 runs gave no value: at tt, the command of bench convert_full exited with 1: meas.codes.CodeError: time must be one increasing vector; see build/signoff/ossrac/spec ... |
+| convert_half_tt | pass | 48.506 dB (at least 45) at tt |
+| convert_half | error (pending) | 2 of 3 runs gave no value: at slow_cold, the command of bench convert_half exited with 1: convert_seg: not run at the corner slow_cold: this configuration runs the record ... |
+| logic_bench | pass | 0 failures (at most 0) at tt |
+| logic_reset | pass | 0 outputs (at most 0) at tt |
+| slack_setup_slow | fail (pending) | there is no [[bench]] named flow yet |
+| slack_hold_slow | fail (pending) | there is no [[bench]] named flow yet |
+| slack_setup_fast | fail (pending) | there is no [[bench]] named flow yet |
+| slack_hold_fast | fail (pending) | there is no [[bench]] named flow yet |
+| route | fail (pending) | there is no [[bench]] named flow yet |
+| startup_zero | pass | 0.38827 us (at most 5) at slow_cold; 3 values from 0.32608 to 0.38827 |
+| startup_ramp | pass | 0 us (at most 5) at tt; 3 values from 0 to 0 |
+| ota_headroom | pass | 12.5703 mV (at least 0) at slow_cold; 3 values from 12.57 to 45.148 |
+| switch_spread | pass | 197.57 ohm (at most 300) at slow_cold; 3 values from 63.71 to 197.57 |
+| decision_time | pass | 1.41498 ns (at most 12.5) at slow_cold; 3 values from 1.137 to 1.415 |
+| decision_agree | pass | 0 cases (at most 0) at tt; 3 values from 0 to 0 |
+| flash_bits | pass | 0 bits (at most 0) at tt; 3 values from 0 to 0 |
+| pon_codes | error (pending) | 3 of 3 runs gave no value: at tt, the command of bench power had not finished after 60 minutes (patience = 3 triples every time-out); see build/signoff/ossrac/spec/power/ ... |
+| mode_change_codes | error (pending) | 3 of 3 runs gave no value: at tt, the command of bench power had not finished after 60 minutes (patience = 3 triples every time-out); see build/signoff/ossrac/spec/power/ ... |
+| subadc_threshold | error | 1 of 3 runs gave no value: at fast_hot, ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.21e-06, timestep = 2.5e-21: trouble with node "vrefp", tran simulation(s) ... |
+| subadc_threshold_mismatch | pass | 23.02751 mV (at most 30) at tt, 3sigma of 8 samples; 2 values from -4.2661 to 23.028 |
+| flash_threshold | error | 1 of 3 runs gave no value: at fast_hot, ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.21e-06, timestep = 2.5e-21: trouble with node "vrefp", tran simulation(s) ... |
+| flash_threshold_mismatch | pass | 15.32646 mV (at most 16) at tt, 3sigma of 8 samples; 2 values from -0.047987 to 15.326 |
+| stage1_ratio_mismatch | pass | -0.1321612 LSB (at least -0.14, at most 0.14) at tt, 3sigma of 30 samples; 2 values from -0.13216 to 0.12012 |
+| ota_offset_mismatch | pass | 16.99886 mV (at least -30, at most 30) at tt, 3sigma of 30 samples; 2 values from -13.026 to 16.999 |
 
 What is open, and why, is signoff/pending (CI prints it). Run times are in docs/runtime.md.
 
-State of the whole converter on transistors: it converts at tt with its logic co-simulated
-through d_cosim. `signoff sim signoff/ossrac.toml convert_full --corner tt` (schematic) gave
-SNDR 48.94 dB and SFDR 58.96 dB over the 128-sample record, and convert_half (5 MS/s, the even
-OTAs off, each pair cyclic on its odd OTA) SNDR 49.54 dB and SFDR 58.39 dB over 64 samples. The
-full-rate spectrum, written by
+The drawn pair (docs/pair_core_layout.png, `make layout`, 374 x 139 um) passed DRC and LVS, and
+settle_full on the extracted pair gave 0.256 / 0.507 / 0.099 mV at tt / slow_cold / fast_hot, in
+a run of signoff/pair_core.toml on these netlists outside CI (SIGNOFF PASS there); CI runs it
+after signoff/ossrac.toml.
+
+The full-rate spectrum below is from the convert_full record of an earlier version (before the
+repairs R12 to R18; SNDR 48.94 dB, SFDR 58.96 dB at tt, schematic), written by
 scripts/spectrum_plot.py from that run's codes (`make convert` makes it again):
 
 ![full-rate spectrum at tt, transistors](docs/spectrum_full.png)
-
-ngspice stops ('timestep too small') in some runs of this circuit at points that move with any
-change of circuit or settings; the record's segments run again with other integration settings
-until one finishes (benches/convert_seg.py), and settle, which is one plain deck, stops at every
-corner (docs/failures/vrefp_timestep.md: the cause is not found yet).
 
 ## Commands
 
@@ -90,20 +123,7 @@ all of its own set-up (`scripts/setup.sh` installs the Debian and Python package
 | signoff/ | the sign-off configuration, the locked limits' copy, and the pending list |
 | docs/ | interfaces, the review table, design-failure notes (docs/failures), run times |
 
-## State after the corners' first repairs (schematic unless named)
-
-Runs of `signoff sim signoff/ossrac.toml BENCH --corner C` on this version: stab (OTA margins
-90.3 to 93.8 deg, CMFB 87.9 to 108.1 deg over the three corners), noise (0.095 to 0.123 LSB),
-ota_margins (45.1 / 12.6 / 41.0 mV at tt / slow_cold / fast_hot: R4 closed), decide (0.89 /
-1.15 / 0.84 ns, no code/DAC disagreement), ron (99.6 / 191.9 / 63.5 ohm), startup (1.00 / 1.07 /
-0.98 us), the logic bench (0 failures), ota_offset (residue offset 17.0 mV at 3 sigma of 30 draws,
-limit 30), capratio (stage-1 ratio step 0.132 LSB at 3 sigma of 30 draws, limit 0.14). settle
-meets both rows at tt (0.0955 and 0.338 mV); slow_cold and fast_hot are open (signoff/pending).
-The power run at tt (whole converter, its logic co-simulated): 1.098 mW at full rate, 0.568 mW
-at half rate, ratio 0.518. The drawn pair (docs/pair_core_layout.png, `make layout`) passed DRC
-and LVS, and settle_full on the extracted pair gave 0.256 / 0.507 / 0.099 mV, in a run of
-signoff/pair_core.toml on these netlists outside CI. The whole .ci/run of this version was not
-run; the table above is from the earlier version. What is open is in signoff/pending.
+## References
 
 The references vrefp (0.76 V), vrefn (0.44 V) and vcm (0.60 V) come from outside the IP, each
 from a source of about 10 ohm or less from DC to a few MHz (the ladder draws 20 uA, the DAC a

@@ -27,8 +27,8 @@ Figures from `signoff sim` runs of this version (schematic unless named); runs n
 |---|---|---|---|
 | R12 | OTA power-down cuts the loads through the cascodes and keeps cmc at vbcm; OTA_e's vbcm held at OTA_o's (xvbh); pdb_e changes with br; CMFB preset for about PON_CONV x 100 ns after reset (rtl/ossrac_ctrl.sv, logic bench rule 25); valid held while the stage CMs settle: PON_HOLD 9 after a full-rate preset, HALF_CONV 6 after a change to half rate (logic bench rule 26, known answers) | power at tt (benches/power.py, stage CMs per conversion) | before the R16 change: 2 codes off by 1 LSB after half-rate power-on, 1 off by 2 LSB after full to half. Present circuit, two runs: the half-rate run stops at 2.670 us (R16), no figure; in the full-rate run the stage CMs are within 2 mV from the first valid sample with the holds, and the codes still off (176, 175) come from sub-ADC decisions (stage 2 near its threshold, stage 3 taking D = 0 at half rate), not from settling (docs/failures/valid_cm_settling.md): open (signoff/pending) |
 | R13 | vbcm replica at the main branch's drains with an error amp to vcm; CM feedforward replica on the summing nodes | pair runs outside the repository; power run at tt | steady stage CMs -8 to +3 mV at tt; the chain run at every corner has not finished (pending chain_cm) |
-| R14 | settle: equal warm-ups, CMs printed, edge inputs 40 mV off the thresholds, no figure on a failed measure | settle | tt met (0.0955, 0.338 mV); slow_cold stops, fast_hot takes different decisions (pending) |
+| R14 | settle: equal warm-ups, CMs printed, edge inputs 40 mV off the thresholds, no figure on a failed measure | settle at three corners, trtol 1 (runs outside CI) | err_full met at all three (0.100 / 0.154 / 0.018 mV at tt / slow_cold / fast_hot, before the split-tail comparator); err_half 2.45 mV at slow_cold (missed); the stretched run's output CM sits 25 to 65 mV below the real-time run's (cm_diff), so inputs 20 to 40 mV from a threshold can take different decisions in the two runs: open (pending) |
 | R15 | stab with the switches as drawn, the CMFB loop in each phase | stab at three corners | all margins met (OTA >= 90.3 deg, CMFB >= 87.9 deg); stab_bootstrapped closed |
-| R16 | xmgk in bootsw/bootsw2 (gp defined at turn-off), reference decaps back | docs/failures/vrefp_timestep.md; docs/runtime.md | settle at tt and 1.5 us converter segments finish; some convert segments and settle at slow_cold still stop: open |
-| R17 | xtrtol 7 and KLU (1.73 times less CPU on a 1.5 us segment), warm-up from the preset, four segments, convert records at tt only in CI | docs/runtime.md | the whole .ci/run of this version was not run; the record checks (trtol 1, continuous) not run |
+| R16 | xmgk in bootsw/bootsw2 (gp defined at turn-off), reference decaps back; trtol 1 in every transient deck, the one stated simulator aid: at trtol 7 a sub-ADC StrongARM's regeneration, taken in one 166 ps step, threw the first Newton iterate 1.2 V below ground (PSP through OSDI has no voltage limiting); cshunt was tried and dropped (it moved the stops) | docs/failures/vrefp_timestep.md | settle finished at tt, slow_cold and fast_hot with trtol 1 (runs outside CI); trtol 0.1 moved its figures by 0.03 mV at most (slow_cold); a convert_half segment that stopped at 0.207 us with trtol 7 ran to 1.2 us with trtol 1; in the CI run of 568b4f2 with trtol 1, thresholds at fast_hot stopped at 1.21 us: open |
+| R17 | KLU, warm-up from the preset and the CM holds, four segments, convert records at tt only in CI; `set xtrtol=7` given up (its records stopped, R16), so the records run at trtol 1 | docs/runtime.md | CPU minutes and wall time of the clean-clone .ci/run in docs/runtime.md; the record check against one continuous 128-sample record not run (pending records_check) |
 | R18 | OTAs reset until amplify; break-before-make (logic bench rules 22, 23) | logic bench; settle's amplify-start readings | 0 failures; OTA outputs under 1 mV at amplify start at tt and fast_hot |

@@ -47,4 +47,22 @@ after it and the pipeline fill, set by the logic's PON_CONV and PON_HOLD: 9 more
 hold, docs/failures/valid_cm_settling.md; each half-rate segment, unchanged, the full-rate lead
 and 9 of its 27 half-rate conversions), two segments in
 place of four (less warm-up in all), and the corners' records as make targets outside CI with
-their results recorded. The whole .ci/run was not timed yet: see the closing lines of CI's log.
+their results recorded.
+
+## The whole .ci/run on a clean clone
+
+Each run: `HOME=$(mktemp -d) bash .ci/run` in a fresh clone, under /usr/bin/time -v, on this
+project's 8-core machine; CPU minutes are user + system time of the whole run (every ngspice
+included). Other work shared the machine during both runs (up to 6 further ngspice runs).
+
+| commit | simulator setting | CPU minutes | wall time | verdict |
+|---|---|---|---|---|
+| 8bf5061 | trtol 7 in the converter's decks (`set xtrtol=7`), no aid | 300.9 (18,005.7 s user + 46.3 s system) | 44.6 min | SIGNOFF FAIL: the power run, thresholds at slow_cold and settle at tt stopped ('timestep too small', R16), rows not on the pending list |
+| 568b4f2 | trtol 1 in every transient deck | 438.5 (26,238.4 s user + 69.1 s system) | 86.6 min | SIGNOFF FAIL: settle hit signoff's 30-minute time-out at every corner and power its 60-minute one; thresholds at fast_hot stopped (R16); the power and threshold rows had no pending row (the list was corrected after this run, not run again) |
+
+CI's own limit is 120 minutes a run. At trtol 1 this is not a run with room: settle and power
+reach signoff's own time-outs on a loaded machine, and signoff/pair_core.toml (about 8 minutes
+in a run outside CI) comes after it. What would bring it back: fewer conversions a record (two
+segments, shorter warm-up), the power bench's two runs shortened to what its rows read, and a
+circuit cure of R16 so that trtol 7 can come back (1.54 times less CPU on a segment).
+

@@ -158,6 +158,16 @@ convert decks run at trtol 7 (`set xtrtol=7`, docs/runtime.md) and hold fifteen 
 the same stop may be behind their 'timestep too small' at trtol 7 (docs/runtime.md: the
 segment that stopped at 211 ns with trtol 7 finished with trtol 1).
 
+## Still open with trtol 1
+In the clean-clone CI run of commit 568b4f2 (trtol 1 in every transient deck) thresholds at
+fast_hot stopped at 1.21 us ('timestep too small' at vrefp, NaN solution), a deck that had
+finished at trtol 7 (the comparator worker's runs of the same cells). So trtol 1 is not a cure
+either; the stop is R16's, moved. That run also showed that thresholds printed figures after a
+stop (3 and 5 mV: vector(n)'s initial values); the deck now starts each error from a sentinel
+and prints nothing when the run stops short. Next step: the iterate log at that stop, and a
+reset path for the StrongARM's tail and inner nodes (a change of ip/strongarm.sp), tried
+against all the stops above.
+
 ## A second aid tried and dropped: cshunt, 0.1 fF from every node to ground
 
 The clean-clone CI run of commit 8bf5061 (.ci/run, schematic, no aid) stopped in five places:
