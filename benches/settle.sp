@@ -30,7 +30,7 @@ settle: first-pair residue against its settled value, full-scale steps, both mod
 * start of its amplify phases (R18), and the reference step at the end of amp1 (refnet).
 * If any reading fails (a run that stops short, a measure out of its interval), the deck prints
 * no figure and says how many readings failed.
-* One integration setting for both runs: gear, reltol 1e-3, sources ramped over 200 ns, largest
+* One integration setting for both runs: gear, reltol 1e-3, trtol 1, sources ramped over 200 ns, largest
 * step 2 ns (also in the stretched run: with 20 ns steps the open-loop tick of OTA_o stopped
 * the run, docs/failures/vrefp_timestep.md).
 * The phases come from pulse sources (benches/phases.inc) through the pair's own drivers; the

@@ -58,11 +58,14 @@ def test_pon_conv_read_from_the_logic(tmp_path):
     assert convert_seg.pon_conv(str(p)) == 17
 
 
-def test_pon_conv_missing_fails(tmp_path):
+@pytest.mark.parametrize("reader, other", [(convert_seg.pon_conv, "WAKE_CONV"),
+                                           (convert_seg.pon_hold, "PON_CONV")])
+def test_logic_parameter_missing_fails(tmp_path, reader, other):
+    # a logic file without the parameter (only another one) must stop the bench
     p = tmp_path / "ctrl.sv"
-    p.write_text("module m #(parameter int WAKE_CONV = 4);\n")
+    p.write_text(f"module m #(parameter int {other} = 4);\n")
     with pytest.raises(SystemExit):
-        convert_seg.pon_conv(str(p))
+        reader(str(p))
 
 
 def test_pon_hold_read_from_the_logic(tmp_path):
@@ -70,13 +73,6 @@ def test_pon_hold_read_from_the_logic(tmp_path):
     p.write_text("module m #(\n    parameter int PON_CONV  = 17,\n    parameter int PON_HOLD  = 9   // x\n);\n")
     assert convert_seg.pon_hold(str(p)) == 9
     assert convert_seg.pon_conv(str(p)) == 17
-
-
-def test_pon_hold_missing_fails(tmp_path):
-    p = tmp_path / "ctrl.sv"
-    p.write_text("module m #(parameter int PON_CONV = 14);\n")
-    with pytest.raises(SystemExit):
-        convert_seg.pon_hold(str(p))
 
 
 def test_segment_length():
