@@ -6,7 +6,7 @@ Each line names the run; none of these is a CI run.
 | run | simulated | wall time | notes |
 |---|---|---|---|
 | short benches (stab, startup, startup_hold, noise, ota_margins, ron, decide, flash, logic) at one corner | - | 5 to 30 s each | `signoff sim ... --corner C` |
-| settle, one corner, both modes (two pairs; the real-time run and the 20-times-stretched run) | 1.42 us + 20.2 us | about 3 to 5 min when it finishes | it now stops with 'timestep too small' (signoff/pending) |
+| settle, one corner (benches/settle_run.py: the full-rate and the half-rate pair as two decks side by side, each a real-time run and a run with the counted conversions' ticks 4 times longer, warm-up at the real tick in both) | full 1.45 + 3.40 us, half 2.0 + 5.6 us | 4.1 min at tt, 4.0 and 4.6 min at slow_cold (two runs), 3.8 min at fast_hot (`signoff sim`, with 3 to 5 other ngspice runs on the machine); the wall time is the longer deck's CPU time | ngspice CPU s (full + half deck): 244 + 218 at tt, 237 + 239 and 274 + 262 at slow_cold, 226 + 206 at fast_hot, about 7.5 CPU minutes a corner; time points: full 7,000 + 10,200, half 6,500 + 10,800. The one-deck bench before (both pairs, stretch 20) took 16 to 19 CPU minutes a corner and reached signoff's 30-minute time-out in the CI run of 568b4f2 |
 | one pair (stage_pair, about 450 transistors) with its phases from pulse sources | 0.3 us | 45 to 110 s, with tmax 2 ns to 0.2 ns, reltol 1e-3 | 6 to 13 time points a ns |
 | whole converter with its logic (about 1,400 transistors), first run at tt, one ngspice run | 0.96 us before it stopped | 4.75 min | about 5 min a simulated us: a 128-sample record (14.3 us) would take over an hour in one run |
 | convert_full at tt in 4 segments side by side (benches/convert_seg.py), 47 conversions each | 4.7 us each | 31 min for the bench, 84 core-minutes, with about 10 runs sharing 8 cores | the run before the even-OTA polarity fix; two segments stopped early |

@@ -35,3 +35,11 @@ comparator's offset budget of 10 mV), so it is not a converter error, but it use
 of that margin. Cures to weigh: less kick into that node (smaller input devices, a tail that
 starts softly, or input devices whose sources do not swing), or a comparator whose threshold
 does not follow the input CM. Not done here.
+
+Since then (docs/failures/settle_states.md): the two runs of settle enter the counted conversions
+in the same state (both take the warm-up at the real tick), and the stretch is 4. Part of the CM
+difference before the decision came from the runs' unequal states, not from the kick. With equal
+states (signoff sim, schematic, split-tail comparators), the output CM that stage 2's comparators
+read (OTA_o at the end of amp1) differs between the runs by at most 4.7 / 1.0 / 5.5 mV at full
+rate and 3.9 / 4.4 / 8.9 mV at half rate (tt / slow_cold / fast_hot), about 1 to 2 mV of
+threshold, and every decision agreed in both runs at all three corners.

@@ -1,0 +1,110 @@
+# settle: the two runs compared unequal states, and the bench took half an hour a corner
+
+Seen (settle as one deck, both pairs, the real-time run and a run with every tick 20 times longer,
+both from power-on with 6 / 3 warm-up conversions, trtol 1; docs/failures/vrefp_timestep.md):
+- the stretched run's output CM sat 25 to 65 mV below the real-time run's (cm_diff_mv 35.8 /
+  65.1 / 25.2 mV at tt / slow_cold / fast_hot), enough to move the comparators' thresholds;
+- err_half_mv 2.45 mV at slow_cold (limit 1 mV), from half-rate amp2 readings of conversions 2,
+  3 and 5 (1.2 to 2.5 mV);
+- 16 to 19 CPU minutes a corner on a free core (real-time run about 11,500 time points,
+  stretched about 28,700), and signoff's 30-minute time-out at every corner in a loaded CI run.
+
+## Cause 1 (bench): the runs entered the counted conversions in different states
+Runs of the half-rate pair alone (tt, schematic, the deck's stimulus and warm-up, decks outside
+the repository, one thread each), OTA_o's output CM at the six amp1 readings:
+| run | CM at the readings (mV) | against the real-time run (mV) |
+|---|---|---|
+| real time | 582.7 586.0 588.2 590.3 591.6 592.6 | - |
+| every tick 4 times longer | - | -25.4 -16.2 -10.0 -6.8 -4.5 -3.1 |
+| every tick 20 times longer | - | -17.5 -8.3 -2.3 +0.7 +2.7 +3.8 |
+
+The CM was still rising by 1 to 3 mV a conversion after the warm-up: the CMFB's sense caps start
+at 0 V at power-on and are corrected a fraction each conversion. The stretched runs started
+lower (the first conversion's CM 499 mV with ticks 20 times longer against 631 mV) and
+converged at another rate per conversion: the sources ramp over 200 ns (a conversion of the
+real-time run, under two ticks of a stretched one), and most likely the parts of the CM loop with
+fixed time constants (the refresh caps' 33 ns filter, ip/cmfb_sc.sp) act differently per
+conversion. The difference does not grow with the stretch, so it is not leakage over long ticks:
+the two runs compared different states of the CMFB. The differential readings move little with
+the state (the real-time run's 12 readings moved by at most 0.018 mV between 3 and 4 warm-up
+conversions), but the CM difference moved the sub-ADCs' thresholds
+(docs/failures/settle_edge_inputs.md).
+
+## Fix (bench)
+- Both runs take the warm-up at the real tick, the same circuit and sources, so they enter the
+  counted conversions in the same state. From then on (tsw) the phase lines follow a second
+  pulse source set (benches/phases.inc, tick s times longer) through behavioural selectors;
+  tsw is a whole number of the slow set's periods (warm-up w a multiple of s), so both sets are at
+  tick 0 of a conversion there and no line steps. The inputs step at the counted conversions'
+  tick 0 as before. s = 1 is the real-time run. Warm-up: 8 conversions at full rate (at tt
+  OTA_o's CM moved 10 mV from the 4th to the 5th conversion after power-on, under 1 mV a
+  conversion from the 6th on), 8 at half rate (a multiple of its stretch, below).
+- Stretch 4 at full rate and 8 at half rate, in place of 20. With equal states (20 warm-up
+  conversions, decks outside the repository; readings taken from each run's written waveform)
+  the readings with ticks 4, 10 and 20 times longer:
+
+| corner, pair | readings | stretch 20 against 4 |
+|---|---|---|
+| tt, half rate | 12 | within 0.021 mV (differential); CM 2.6 to 6.0 mV higher |
+| slow_cold, full rate | 12 | within 0.016 mV; CM -0.3 to +1.6 mV |
+| slow_cold, half rate | 12 | amp1 within 0.022 mV; amp2 0.105 to 0.113 mV smaller in magnitude at the +-80 mV outputs, 0.02 to 0.03 mV at +-320 mV; CM 4.9 to 6.7 mV higher |
+
+  Per reading (stretch 20 less stretch 4, mV, conversions 0 to 5; first stage then second):
+  - tt, half: -0.018 +0.017 -0.000 +0.003 -0.000 +0.005 / -0.005 +0.005 +0.007 -0.005 -0.010 +0.021
+  - slow_cold, full: -0.001 -0.004 +0.003 -0.003 -0.000 +0.003 / +0.009 -0.016 +0.004 -0.001 -0.001 -0.000
+  - slow_cold, half: -0.022 +0.018 +0.002 -0.004 -0.002 +0.004 / -0.030 +0.020 -0.112 +0.113 +0.107 -0.105
+  - slow_cold, half, stretch 10 less 4: -0.015 +0.014 +0.003 -0.001 -0.001 +0.001 / -0.027 +0.024 -0.109 +0.118 +0.108 -0.110
+
+  Stretch 10 and 20 agree within 0.007 mV at slow_cold, so the 0.11 mV is settling that
+  stretch 4 leaves at half rate: the pair output's differential reaches 79.67 mV about 150 to
+  200 ns into phase 3 (conversion 2), then falls to 79.56 mV while its CM climbs from 594 to
+  599 mV over the next 200 ns (the slow CM of cause 2 pulls the differential). The half-rate deck
+  therefore runs stretch 8 (its reading 300 ns into phase 3, where stretch 10 and 20 read 79.575
+  and 79.607 mV) with 8 warm-up conversions (w a multiple of s); the full-rate deck keeps 4.
+- The two pairs run as two decks side by side (benches/settle_full.sp, benches/settle_half.sp,
+  benches/settle_run.py): each pair alone has half the matrix and only its own edges. In the one
+  deck they also shared one reference network and vcm source, so one pair's switching reached the
+  other's references; the split removes that too (not separated from the states by a run).
+
+Result (`signoff sim signoff/ossrac.toml settle --corner C`, schematic, this change; mV):
+| corner | err_full_mv | err_full_stage2_mv | err_half_mv | cm_diff_mv | wall time | ngspice CPU s (full + half) |
+|---|---|---|---|---|---|---|
+| tt | 0.0258 | 0.0378 | 0.2041 | 19.07 | 4.1 min | 244 + 218 |
+| slow_cold | 0.0064 | 0.0265 | 2.519 | 7.652 | 4.0 and 4.6 min (two runs, the same figures) | 237 + 239, 274 + 262 |
+| fast_hot | 0.0194 | 0.0323 | 0.1451 | 22.01 | 3.8 min | 226 + 206 |
+(3 to 5 other ngspice runs shared the 8 cores.) Every decision agreed in both runs at all three
+corners. err_full_mv fell from 0.100 / 0.154 / 0.018 mV (the one deck, before the split-tail
+comparators): the old stretched run compared another state, the two pairs shared their
+references, and the comparators changed since; which of these moved it was not run.
+cm_diff_mv is now the half-rate pair output's CM at the end of phase 3 (cause 2); the CM that
+stage 2's comparators read (OTA_o at the end of amp1) differs by at most 4.7 / 1.0 / 5.5 mV at
+full rate and 3.9 / 4.4 / 8.9 mV at half rate (tt / slow_cold / fast_hot).
+
+## Cause 2 (circuit, not changed here): the half-rate pair output's CM settles slowly in phase 3
+With equal states the pair output's CM at the end of phase 3 (half rate) is still 12 to 19 mV
+below its settled value at tt (cm_diff_mv 19.07 / 7.65 / 22.01 mV at tt / slow_cold / fast_hot). In the
+gap tick before phase 3 (tick 11: OTA_o reset, x_o open, x_e not yet closed) OTA_o's inputs float,
+and at x_o's turn-off their CM fell from 427 to 361 mV (slow_cold, real time, conversion 2;
+vcmi 433 mV); with the pseudo-differential input pair the output CM then ran up to 0.85 V
+(0.83 V at tt; 0.74 V with ticks 4 times longer). Phase 3 starts from there: the output CM dips
+to 0.56 to 0.58 V and recovers with a time constant of about 26 to 32 ns (tt) against the
+phase's 37.5 ns to the next pair's sampling edge. A CM error of 15 mV moves the next pair's
+thresholds by about 3 mV (split-tail comparators, about 0.2 mV a mV): inside the redundancy.
+Cures to weigh, in the circuit: keep OTA_o's inputs held through the gap tick, or a CM loop that
+holds the output CM while OTA_o is reset.
+
+## Cause 3 (circuit, not changed here): settle_half missed at slow_cold
+err_half_mv stays 2.52 mV at slow_cold with equal states (half amp2 readings of conversions 2, 3
+and 5: 2.52, 1.35, 1.42 mV; conversions 0, 1, 4: 0.10, 0.50, 0.35 mV; every amp1 reading within
+0.1 mV). It is settling, not a bench effect: from phase 3's start the real-time and the
+4-times-stretched runs follow the same trajectory in absolute time (conversion 2, differential
+pair output: -190 / -192 mV at 1 ns, +30.1 / +29.2 at 15 ns, +72.6 / +71.9 at 30 ns, +77.1 / +76.4
+at 37.3 ns, settled +79.6 mV), and the real-time run reads it at 37.3 ns. Phase 3 starts with a
+large kick away from its target (conversion 2: -190 mV for +80 mV; conversion 3: +65 mV for
+-74 mV) when the pair output meets the next pair's sampling caps, which still hold the previous
+conversion's sample in the bench's load (benches/nextload.inc), and after the CM run-up of
+cause 2; the errors follow the step from the previous output (400, 154, 154 mV steps for
+conversions 2, 3, 5; 6 mV for conversion 4) except conversion 1 (640 mV, 0.50 mV). The row stays
+open for the circuit (a faster phase 3 at slow_cold, a smaller kick at its start); whether the
+next pair's real bottom-plate levels at that instant give a larger or smaller kick than the
+bench's load was not run.
