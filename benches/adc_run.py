@@ -8,6 +8,12 @@ the first 200 ns, KLU, largest step 2 ns, and trtol 1, the one simulator aid (th
 itself takes for a circuit with XSPICE devices; with `set xtrtol=7` a large step through a
 StrongARM's regeneration stopped runs: docs/failures/vrefp_timestep.md, docs/runtime.md).
 A run that ngspice stops, or that ends without its data file, fails the bench.
+
+The data file is written with 17 significant digits (`set numdgt=16`), the precision at which
+every double reads back as itself, so two time points ngspice holds apart are never printed as
+one. wrdata's default of 9 (%.8e) resolves 10 fs at 1 to 10 us, and ngspice steps as short as
+14 fs after a breakpoint (the power bench's runs); meas/codes.py refuses a time vector that is
+not increasing.
 """
 import os
 import subprocess
@@ -49,6 +55,7 @@ tran 0.2n {tstop:.6g} 0 {TMAX} uic
 rusage totcputime
 set wr_singlescale
 set wr_vecnames
+set numdgt=16
 wrdata {data} {" ".join(save)}
 .endc
 .end

@@ -35,3 +35,12 @@ def test_missing_column_fails(tmp_path):
     p.write_text("time v(a)\n0 1\n")
     with pytest.raises(SystemExit):
         adc_run.load(str(p), ["v(b)"])
+
+
+def test_deck_writes_seventeen_digits_before_wrdata():
+    # 9 digits print two time points less than 10 fs apart at a few us as one time; 17 digits
+    # print every double so that it reads back as itself
+    text = adc_run.deck("t", "h.spice", "c.spice", 6.25e-9, "vx x 0 0", 1e-6, ["v(x)"], "d.dat")
+    lines = [ln.strip() for ln in text.splitlines()]
+    assert "set numdgt=16" in lines
+    assert lines.index("set numdgt=16") < next(i for i, ln in enumerate(lines) if ln.startswith("wrdata"))

@@ -12,7 +12,7 @@ Each line names the run; none of these is a CI run.
 | convert_full at tt in 4 segments side by side (benches/convert_seg.py), 47 conversions each | 4.7 us each | 31 min for the bench, 84 core-minutes, with about 10 runs sharing 8 cores | the run before the even-OTA polarity fix; two segments stopped early |
 | one convert_full segment at tt after the fix, gear, reltol 1e-3, largest step 2 ns | 4.7 us | about 27 min with about 11 runs sharing 8 cores | finished; the other three segments of that run stopped |
 | convert_full at tt, after the fix, with each stopped segment run again (benches/convert_seg.py) | 4 x 4.7 us, three segments twice | 37 min for the bench, with 8 to 9 runs sharing 8 cores | finished: SNDR 48.94 dB, SFDR 58.96 dB |
-| power at tt (whole converter, full rate then half rate, one run) | 5.15 us | about 27 min with about 11 runs sharing 8 cores | finished: 1.076 mW, 0.519 mW, ratio 0.483 |
+| power at tt, `signoff sim signoff/ossrac.toml power --corner tt` (benches/power.py: two runs side by side, full: power-on at full rate then half; half: power-on at half rate then full; NS = 3, trtol 1) | 5.9 us and 4.2 us | 35.5 min for the bench; ngspice CPU about 2,125 s (run full, 360 core-s a us) and 1,303 s (run half, 310 core-s a us), 3,432 s in all, with 5 to 7 other ngspice runs sharing 8 cores | finished: 1.0969 mW, 0.5585 mW, ratio 0.5092, 0 codes off (docs/failures/valid_cm_settling.md) |
 
 ## One full-rate segment at tt, before and after each change (review R17)
 

@@ -66,14 +66,65 @@ output at the end of amplify, read from the same data files, shows the following
 
 Both runs at tt; the corners were not run.
 
+## The power bench on an input away from every threshold (split-tail comparators)
+
+benches/power.py now uses +1.25 mV, the middle of code 128: on the ideal converter every stage
+takes D = 0 and every comparator's input lies at least 40 mV from its threshold (stage 6; the
+flash 80 mV; power.threshold_margins), so a code that differs is an error, not a redundancy
+choice. Each mode's power is taken in the run that powers on in it, and each change's codes are
+compared with the steady code of the new mode from the other run. Run at tt on the schematic,
+`signoff sim signoff/ossrac.toml power --corner tt` (NS = 3; run full 5.9 us, run half 4.2 us,
+both finished), twice with the same figures (the second with the data file at 17 digits): every
+valid code is 128 (3 after each power-on, 3 after full to half, 4 after half to full);
+pon_wrong_codes 0, change_wrong_codes 0, p_full 1.0969 mW, p_half 0.5585 mW, ratio 0.5092. The
+circuit's residues at the end of the last amplify phase are 2.5, 4.9 to 5.0, 9.8 to 9.9, 19.3
+to 19.9, 38.5 to 39.7 and 75.7 to 79.2 mV: at least 40 mV from the next comparator's threshold.
+A hand-run copy of run half carried on to 5.4 us (25 full-rate conversions after the change)
+gave 16 valid codes after the wake, all 128.
+
+Worst of the six stage CMs at the end of amplify for the sample each valid code belongs to,
+against the mode's steady CM (full rate: run full at 3.1 us, the last conversion before its
+change; half rate: run half at 2.9 us; half to full also against the 5.4 us run's end):
+
+| entry | valid rises | samples 0 1 2 3 4 ... from the first valid one | worst stage CM off (mV) |
+|---|---|---|---|
+| power-on, full rate (preset ends at 1.41 us; sample 0 is the 10th after it) | 2.672 us | 0 to 4 | 4.5 3.5 2.5 1.8 1.2 (stage 2) |
+| power-on, half rate | 2.132 us | 0 to 3 | 0.8 0.6 0.2 0.2 |
+| full to half (change asked at 3.1 us) | 5.044 us | 0 to 3 | 1.9 1.5 1.2 1.0 (stage 2) |
+| half to full (change asked at 2.9 us; against the 5.4 us run's end) | 3.716 us | 0 to 12 | 25.7 20.7 16.3 12.9 10.2 8.1 6.5 5.2 4.1 3.3 2.5 2.0 1.6 (stages 4, then 2) |
+
+- No code moved: with 40 mV of margin at every comparator, and the split-tail comparators
+  moving their thresholds by about 0.2 mV a mV of CM (ip/flash2.sp), CM errors of this size do
+  not reach a decision. This agrees with the reading above: the codes off in the earlier runs
+  came from the input's nearness to stage 2's threshold and from the shared-tail comparator's
+  half-rate decisions, not from settling.
+- By the criterion the holds were set with (the samples whose worst stage CM is more than 2 mV
+  from the mode's steady CM), on this circuit:
+  - HALF_CONV = 6 holds (1.9 mV at the first valid sample);
+  - the half-rate power-on needs no hold (0.8 mV);
+  - PON_HOLD = 9 is short by about 3: 4.5, 3.5, 2.5 mV at the first three valid samples; and the
+    full-rate reference was still moving (0.4 to 0.6 mV a conversion at 3.1 us; at 5.4 us in the
+    wake run the full-rate CMs sit 0.1 to 1.3 mV lower), so 3 is a lower bound;
+  - WAKE_CONV = 4 is short by about 11: after the wake the even stages' CMs (OTA_e, powered down
+    at half rate) start 25.7 mV high at the first valid sample and shrink by about 0.8 a
+    conversion; they are within 2 mV from the 12th valid sample, so WAKE_CONV about 15.
+  The logic is not changed here (rtl/ossrac_ctrl.sv); a circuit remedy for OTA_e's CM after
+  wake (R6, R12) would shorten the hold instead.
+- The full-rate power still rises after valid: vdda 1.056 mW over 2.2 to 2.3 us, 1.074 mW over
+  3.0 to 3.1 us in run full; after the wake it levels at 1.101 mW (vdda + vddd) from about
+  5.1 us. p_full (2.8 to 3.1 us) is so about 0.4 % low, and p_ratio about 0.002 high. The
+  half-rate power agrees between the runs (0.559 mW: run half before its change, run full at
+  its end).
+
+Both runs at tt; the corners were not run.
+
 ## Still open
 - Stage 3's half-rate decisions (D = 0 with 169 mV at its input): the shared-tail comparator's
   threshold follows the input CM, 26 mV low at half rate; strobe, latches and DAC selects do
-  what the logic asks (docs/failures/half_rate_subadc_cm.md).
-- The power bench's DC input is 8 mV from stage 2's threshold, so its code checks count
-  redundancy choices as well as settling.
-- The half-rate run stops at 2.670 us (R16). The half-rate power-on codes past the third, and
-  the half-to-full change, were not seen on this circuit. A diagnostic copy of that run with
-  `.option rshunt=1e10` stopped earlier, at 0.995 us.
+  what the logic asks (docs/failures/half_rate_subadc_cm.md). Not tested with the split
+  tails: the power bench's input now gives stage 3 5 mV, far from its thresholds.
+- PON_HOLD and WAKE_CONV against the 2 mV criterion on the split-tail circuit (above): about
+  12 and 15, not 9 and 4; codes at tt are right either way on this input. The corners were not
+  run.
 - A circuit remedy would shorten the full-rate hold: at full rate the preset ends with vbcm, and
   so the stage CMs, still 14 to 42 mV off. Not tried here.
