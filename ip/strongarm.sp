@@ -7,7 +7,13 @@
 * tails hold each pair's current nearly constant, so a CM difference between the signal and the
 * ladder moves the threshold by about 0.2 mV a mV (one shared tail: 1.4 mV a mV at +-160 mV,
 * docs/failures/flash-threshold-cm.md). clk drives the tails and the reset PMOS directly (the
-* strobe comes from a drv buffer): no clock chain.
+* strobe comes from a drv buffer): no clock chain. clk should be a clock edge, not a slow ramp:
+* between strobes each tail rests near vin - VT, held only by the input pair in subthreshold, and
+* a simulator time step that spans the discharge of its small capacitance through xmt, xmt half on,
+* threw the tails about a volt below ground in the next Newton iterate (PSP has no voltage limiting
+* through OSDI), then the latch to tens of volts (docs/failures/vrefp_timestep.md). subadc15
+* restores its delayed strobe with inverters for this; the flash takes a drv edge directly. A
+* sharp edge does not remove such iterates (the note's last section): it removed the stops seen.
 *
 * Output latch: two cross-coupled weak inverters (q, qb) and one set PMOS a side, gate on the
 * StrongARM output: om falls on a positive decision and pulls q up, op on a negative one pulls

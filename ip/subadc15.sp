@@ -1,4 +1,4 @@
-* subadc15: 1.5-bit sub-ADC of one pipeline stage, with the DAC selects latched once [R7] (74 devices)
+* subadc15: 1.5-bit sub-ADC of one pipeline stage, with the DAC selects latched once [R7] (78 devices)
 *
 * Two StrongARMs (strongarm.sp, 18 devices each) strobed by `strobe`: xh at +VR/4 (refp = thp,
 * refn = thn) and xl at -VR/4 (refp = thn, refn = thp). The top level ties thp = t3 (0.64 V),
@@ -21,21 +21,36 @@
 * Logic on vddd, comparators on vdda. Power-on: the latches follow hi/lo while amp is low;
 * decks give .ic on the comparator outputs hi hib lob lo where they need a defined start.
 .subckt subadc15 inp inn thp thn strobe amp d_hi d_lo sh shb sl slb sz szb vdda vssa vddd
-* ---- kickback delay: the strobe reaches the comparators through two inverters, the first with
+* ---- kickback delay: the strobe reaches the comparators through four inverters, the first with
 * long channels, so they evaluate well after the stage's top-plate switch has opened. The logic
 * raises the strobe on the same edge as sa falls (tick 7 or 15); without a delay the two drivers
 * race within about 0.1 ns, and a comparator that regenerates while the top plates are still on
 * vcmi kicks its input (the sampled bottom plates, through its input devices' gate charge) into
 * the sample. The top-plate NMOS is off once its gate falls below about vcmi + VT, within about
-* 0.1 ns of the edge; the delay is about 0.45 ns at tt (first inverter: about 10 fF of second-
-* inverter gate from about 20 uA), longer at slow_cold, and all of it counts in the decision
-* time from the strobe at this cell's pin (decide bench). The kick after the top plates opened
-* moves only the bottom plates, which their sampling switch restores before it opens a tick later.
+* 0.1 ns of the edge; the delay is about 0.66 ns at tt from this cell's pin to sd (decide bench;
+* most of it the first inverter: about 10 fF of second-inverter gate from about 20 uA), longer at
+* slow_cold, and all of it counts in the decision time from the strobe at the pin. The kick after
+* the top plates opened moves only the bottom plates, which their sampling switch restores before
+* it opens a tick later.
 xmd1 sdb strobe vddd vddd sg13_lv_pmos w=0.6u l=1.5u as=0.174p ad=0.174p ps=1.78u pd=1.78u
 xmd2 sdb strobe vssa vssa sg13_lv_nmos w=0.3u l=1.5u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-* second inverter: drives both comparators' tails and reset PMOS (about 30 fF), edge near 60 ps
-xmd3 sd sdb vddd vddd sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xmd4 sd sdb vssa vssa sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+* restoring inverters: sdb ramps slowly (that is the delay). With one inverter after it, sd's edge
+* followed the ramp (0.1 to 0.7 V in one 155 ps time step at slow_cold), so a simulator accepted
+* time points with the comparators' tail devices half on, and its next Newton step, which PSP does
+* not limit, threw the tails a volt below ground and then the latch (review R16,
+* docs/failures/vrefp_timestep.md). Three inverters, each with gain, give sd an edge of its own,
+* set by the last one and its load whatever sdb's ramp: a clock edge a StrongARM is meant to see.
+* The second inverter's gate is the delay's 10 fF load and stays 4u/2u; the third drives one gate.
+* Cost at tt (decide bench): 0.1 ns more delay, 0.04 ns less from sd to the decision, 42 fJ more a
+* conversion (475 to 517 fJ for the whole sub-ADC).
+xmd3 sdc sdb vddd vddd sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xmd4 sdc sdb vssa vssa sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+* third inverter: drives the last one's 6 um of gate (about 8 fF); small
+xmd5 sde sdc vddd vddd sg13_lv_pmos w=1.2u l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u
+xmd6 sde sdc vssa vssa sg13_lv_nmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
+* last inverter: drives both comparators' tails and reset PMOS (about 30 fF)
+xmd7 sd sde vddd vddd sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xmd8 sd sde vssa vssa sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 * ---- comparators (default sizes, strongarm.sp: 4u x 0.6u inputs, about 6 to 7.6 mV offset sigma
 * over 8 draws in the thresholds bench at tt; 3 sigma of both plus the CM shift 23 mV, budget 30 mV).
 * Input capacitance a side, both comparators (ac at 0.6 V, tt): 11.8 fF with the strobe low and

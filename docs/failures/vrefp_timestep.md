@@ -209,3 +209,83 @@ its four segments (at 4.545 us, 0.377 us and 0.207 us), where the same record wi
 CI run of commit 8bf5061, had finished all four. The segment that stopped at 0.207 us, run again
 to 1.2 us with trtol 1, finished both with cshunt and without it (253 and 247 CPU s). So the
 decks keep trtol 1 and no cshunt.
+
+## Restoring inverters in the sub-ADC's strobe, and an iterate monitor (runs at trtol 7)
+
+What was changed: ip/subadc15.sp's kickback delay (xmd1/xmd2, L = 1.5 um, into a 4u/2u
+inverter) drove the comparators' clock sd straight from that inverter, so sd's edge followed the
+slow ramp of sdb (0.1 to 0.7 V in one 155 ps step at slow_cold, above). The delay now goes
+through three inverters (the old 4u/2u one, a 1.2u/0.6u one and a 4u/2u one that drives sd), so
+sd is an edge of its own whatever sdb's ramp. ip/strongarm.sp and ip/flash2.sp are unchanged
+(comments only). Cost at tt (decide bench, trtol 1, schematic): kickback delay 0.552 -> 0.657 ns,
+t_decide 1.146 -> 1.211 ns (from sd to the decision 0.04 ns faster), code_dac_mismatch 0 and
+d_errors 0 both, e_subadc_fj 475.3 -> 517.1 fJ a conversion (+42 fJ: the two inverters; with
+six sub-ADCs strobing at 10 MS/s about 2.5 uW). The comparators are the same devices; their
+kickback was not measured apart: the thresholds figures below include it.
+
+How the iterates were looked at: a preloaded library (outside the repository) that patches the
+eval function of psp103.osdi's OSDI 0.4 descriptor and, for every Newton iterate that puts a PSP
+terminal outside [-0.5, 1.8] V (2.3 V in the converter, whose bootstrapped nodes reach 1.86 V)
+or at NaN, writes the time, the iterate's number and the instance, terminal and voltage. It
+reads the iterates only (thresholds at fast_hot gave 4.54536 and 4.5708 mV with it and
+without it).
+
+Runs (copies of the decks outside the repository, `.option trtol=1` changed to 7, one thread,
+schematic; CPU is ngspice's user time):
+
+| deck | corner | before (commit 256ac2a) | CPU s | with the restoring inverters | CPU s |
+|---|---|---|---|---|---|
+| thresholds | fast_hot | finished: sub 4.545, flash 4.571 mV | 265 | finished: sub 6.542, flash 4.570 mV | 287 |
+| thresholds | slow_cold | finished: sub 4.514, flash 4.547 mV | 266 | finished: sub 2.523, flash 4.547 mV | 314 |
+| thresholds | tt | finished: sub 4.526, flash 2.564 mV | 254 | finished: sub 2.538, flash 2.564 mV | 300 |
+| settle | tt | real-time run stopped at 1.79439 us (2.5e-21, "vrefp"); stretched run finished | 779 | both runs finished: err_full 0.100, stage 2 0.1293, err_half 0.3122, cm_diff 36.01 mV | 925 |
+| convert_half segment 2 (`set xtrtol=7`) | tt | stopped at 0.3142 us | 74 | finished (5.5 us, 21,991 points) | 918 |
+
+The sub-ADC thresholds are read in the bench's 2 mV ramp steps: with the change some read one
+step nearer zero (fast_hot: both +VR/4 readings, 73.46 against 75.45 mV in the first pass, so
+its error grew from 4.5 to 6.5 mV, limit 30 mV; slow_cold: all four; tt: both second-pass
+readings); the flash figures are unchanged within 0.001 mV. With trtol 1 (signoff sim thresholds
+--corner tt, repository deck) the same circuit gave sub 2.538 and flash 2.564 mV, as at trtol 7.
+
+The convert segment needs `set xtrtol=7` beside `.option trtol=7`: ngspice prints "Reducing trtol
+to 1 for xspice 'A' devices" and runs a deck with XSPICE devices at 1 otherwise (a run of the
+same segment with only the .option line changed finished, at trtol 1 in fact, in 1506 CPU s).
+
+What the iterate monitor showed:
+- convert_half segment 2 before the change: at 0.2072 us iterate 1 put the tails of both
+  comparators of the even sub-ADCs of pairs 2 and 3 at -0.80 to -0.97 V (their strobe edges in
+  one step), iterate 2 om/op of pair 3's xl at -99.7/+64.8 V; Newton came back from it. The stop
+  at 0.3142 us: a 2.2 ns attempted step from 0.3135 us, in which pair 3's OTA_o booster nodes
+  wandered (-35 V at iterate 15), then both of pair 3's sub-ADCs (30, 161, 9174 V at iterates 18
+  to 33) and NaN at iterate 34; the step was cut from that NaN iterate down to 2.5e-21 s.
+- the same segment with the change finished, but the tails still went to -1.08 V, at iterate 4
+  of the step at 4.7447 us in which four comparators of two sub-ADCs strobed, and the latch
+  nodes reached 659 V before Newton came back; 55 time points of the 5.5 us had a terminal beyond
+  10 V, none a NaN. So the restoring inverters removed every stop seen here, not the mechanism:
+  xmt turning on within one step while the tail rests near vin - VT, answered only by the tail's
+  small capacitance and the input pair in subthreshold.
+- thresholds at fast_hot (before and after alike): at 58 of the 500 strobes, at the time point
+  0.2 ns after the bench's pulse edge, iterate 2 put the bench's strobe driver's inner node
+  (xds outb) at -2.2 V, then the flash's kick dummy (its shared drain dd, reset by one PMOS
+  only, at -10.8 V) and the flash comparators (up to 159 V); the sub-ADC's comparators took part
+  at one time point after the change and none before. The thresholds stop at fast_hot at 1.21
+  us with trtol 1 (clean-clone CI run of 568b4f2) falls on such a flash strobe (1.2102 us is
+  one of the two time points with the most flagged terminals in both runs). The flash's edge is
+  already sharp (a drv straight from the logic's edge): sharp edges alone do not cure it.
+
+Tried and dropped: reset PMOS on dm/dp (0.4u x 0.13u a side, the classic four-reset StrongARM),
+with the restoring inverters, thresholds at fast_hot with the monitor: the same 58 strobes with
+wild iterates (flash up to 120 V), NaN iterates at the power-on step (Newton came back), 3.4 %
+more iterates and 12 % more CPU than without; figures sub 6.542, flash 4.570 mV.
+
+Cost in CPU: the sharp sd edge makes each sub-ADC strobe take more Newton iterates (thresholds
+at fast_hot: 432,284 iterates against 369,780, 17 % more), and the decks at trtol 7 took 8 to
+19 % more CPU than before the change (table; on this shared machine the same deck took 231 and
+265 CPU s in two runs, so the iterate count is the firmer figure). The segment at trtol 7 took
+918 CPU s against 1506 s for the same segment at trtol 1 before the change.
+
+Still open: the mechanism itself (a StrongARM's tail device turning on within one time step,
+without voltage limiting in PSP through OSDI) and the flash's strobe, whose wild iterates are
+the same before and after; any change of circuit or step can still turn one of them into a NaN.
+Not run at trtol 7 with this change: settle at slow_cold and fast_hot, the other convert
+segments, power, chain_cm, decide and flash (these two ran at trtol 1 only).
