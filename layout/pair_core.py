@@ -107,12 +107,13 @@ def inst_params(cell, device):
 # ---------------------------------------------------------------------------------------------
 # capacitor unit
 
-MIM = 7.0          # unit plate, um (cap_cmim w = l = 7.0 um in the netlists)
+MIM = 7.0          # unit plate, um (the arrays' and bootsw2's cap_cmim w = l = 7.0 um)
 PLATE = MIM + 1.2  # its Metal5 bottom plate (MIM.c: 0.6 beyond the MIM)
 
 
-def unit(cv, w=MIM):
-    return cv.pcell("cmim", w=f"{w:g}u", l=f"{w:g}u")
+def unit(cv, w=MIM, l=None):
+    """A MIM cap, w wide (x) and l long (y, default w)."""
+    return cv.pcell("cmim", w=f"{w:g}u", l=f"{(w if l is None else l):g}u")
 
 
 def top_down(cv, cx, y_mim, w=MIM):
@@ -164,6 +165,8 @@ def resistor(cv, model, w, l, x, y, seg_max=RES_SEG):
 # bootstrapped switches (ip/bootsw.sp, ip/bootsw2.sp)
 
 BOOT_PITCH = 9.8   # one cap unit wide and the NMOS row's seven devices; bootsw2 is two
+# bootsw's one boost cap is a unit's width (the pitch) and as long as its netlist says (12 um:
+# docs/failures/bootstrap_boost_bcs.md); bootsw2's two are 7 x 7 um units side by side
 
 
 def nmos_strips(cv, m, nets, channel):
@@ -180,8 +183,9 @@ def nmos_strips(cv, m, nets, channel):
 
 
 def bootsw_cell(ly, kind, w):
-    """One bootstrapped switch cell, bootsw (one switch, one cap unit) or bootsw2 (two switches on
-    one bootstrap, two cap units), switch width w um. Origin at the lower left; rows from the
+    """One bootstrapped switch cell, bootsw (one switch, one boost cap) or bootsw2 (two switches on
+    one bootstrap, two cap units), switch width w um; the boost cap's size from the netlist (bootsw:
+    MIM wide, any length; bootsw2: two square units). Origin at the lower left; rows from the
     bottom: substrate tie (vssa), NMOS source/drain channel, NMOS row (gates up), gate channel,
     PMOS row in the floating well ct (gates down), well tie, PMOS source/drain channel, the boost
     cap(s) (top plate ct, bottom plate cb).
@@ -287,7 +291,12 @@ def bootsw_cell(ly, kind, w):
     # boost cap(s): MIM starts 0.55 + 0.31 + 0.24 + 0.6 above the ct track
     y_mim = psd.y["ct"] + 0.55 + 0.6
     caps = [0.6] + ([BOOT_PITCH + 0.6] if two else [])
-    cap = unit(cv)
+    cw, cl = (size(sub, d, k) for d in ["xcb1" if two else "xcb"] for k in ("w", "l"))
+    if any(size(sub, d, k) != v for d in (["xcb1", "xcb2"] if two else ["xcb"])
+           for k, v in (("w", MIM), ("l", MIM if two else cl))):
+        raise RuntimeError(f"{kind}: its boost cap is not what bootsw_cell draws ({MIM:g} um wide, "
+                           "bootsw2's two units square)")
+    cap = unit(cv, cw, cl)
     for xc in caps:
         cv.place(cap, xc, y_mim)
     if two:  # one bottom plate and one top plate for both units
@@ -295,7 +304,7 @@ def bootsw_cell(ly, kind, w):
         cv.rect("TM1", caps[0] + 6.65, y_mim + 2.2, caps[1] + 0.35, y_mim + 4.8)
     # ct: the top plate down to the ct track
     xct = caps[0] + 2.0
-    vy = top_down(cv, xct, y_mim)
+    vy = top_down(cv, xct, y_mim, cl)
     cv.rect("M4", xct - 0.2, vy - 0.2, xct + 0.2, vy + 0.2)
     psd.top("ct", xct)
     # cb: the bottom plate down to its track in the NMOS channel, on Metal4
@@ -306,7 +315,7 @@ def bootsw_cell(ly, kind, w):
     for ch in (nsd, gch, psd):
         ch.finish()
     cv.clashes()
-    return {"cell": cv.cell, "width": width, "height": y_mim + 7.6, "nsd": nsd, "gch": gch, "psd": psd,
+    return {"cell": cv.cell, "width": width, "height": y_mim + cl + 0.6, "nsd": nsd, "gch": gch, "psd": psd,
             "ports": {"a": nsd.y["a"], **{n: nsd.y[n] for n in sw_nets}, "en": gch.y["en"],
                       "enb": gch.y["enb"], "vdda": gch.y["vdda"], "vssa": 0.5},
             "busy_m4": [xct, xcb]}

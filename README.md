@@ -85,8 +85,8 @@ signoff/pending now, which was not run again.
 
 What is open, and why, is signoff/pending (CI prints it). Run times are in docs/runtime.md.
 
-The drawn pair (docs/pair_core_layout.png, `make layout`, 374 x 139 um) passed DRC and LVS, and
-settle_full on the extracted pair gave 0.256 / 0.507 / 0.099 mV at tt / slow_cold / fast_hot, in
+The drawn pair (docs/pair_core_layout.png, `make layout`, 374 x 144 um) passed DRC and LVS, and
+settle_full on the extracted pair gave 0.194 / 0.273 / 0.084 mV at tt / slow_cold / fast_hot, in
 a run of signoff/pair_core.toml on these netlists outside CI (SIGNOFF PASS there); CI runs it
 after signoff/ossrac.toml.
 
