@@ -23,8 +23,16 @@ convert: setup cosim
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
+# every configuration's `signoff run` side by side (the short pair_core run fills the cores that
+# the long whole-converter runs of ossrac leave idle), each into its own log, printed whole when
+# all have ended; fails if any run fails
 signoff: setup cosim
-	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c; done
+	@mkdir -p build; pids=""; for c in $(CONFIGS); do \
+	  n=$$(basename $$c .toml); echo "== signoff run $$c (log build/signoff-$$n.log)"; \
+	  $(SIGNOFF) run $$c > build/signoff-$$n.log 2>&1 & pids="$$pids $$!"; done; \
+	rc=0; for p in $$pids; do wait $$p || rc=1; done; \
+	for c in $(CONFIGS); do n=$$(basename $$c .toml); echo "== signoff run $$c"; cat build/signoff-$$n.log; done; \
+	exit $$rc
 
 test: pytest signoff
 

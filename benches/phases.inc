@@ -34,7 +34,9 @@ vnsa n_sa 0 pulse(0 {vddd} {17*tk} {tr} {tr} {6*tk-tr} {16*tk})
 * phases_half: S0 [1,6) S1 [7,11) S2 [12,16); sa advanced to 5, 10, 15; OTA_o reset in S0 up to
 * amp1's start [1,7) and in the gap tick 11 [R1, R18]; share cm_o [8,10) and [13,16), a tick clear
 * of reset; phase 3 = S2 (a_e, x_e, f_e); x_o open [11,17), a tick either side of phase 3 (break
-* before make); br closed; OTA_e off.
+* before make); br closed; OTA_e off. The next pair samples from the gap tick [11,16), sa [11,15),
+* as the logic's pair 2 (rtl/ossrac_ctrl.sv): its caps leave the previous sample's charge while
+* OTA_o is reset, not at phase 3's start (docs/failures/settle_states.md, cause 4).
 .subckt phases_half s_o sa_o a_o rst_o cm_o st_o s_e sa_e a_e af_e rst_e cm_e rf_e st_e
 + x_o x_e f_e br pdb_e n_s n_sa tk=12.5n tr=100p
 vso s_o 0 pulse(0 {vddd} {1*tk} {tr} {tr} {5*tk-tr} {16*tk})
@@ -58,6 +60,6 @@ vxe x_e 0 pulse(0 {vddd} {12*tk} {tr} {tr} {4*tk-tr} {16*tk})
 vfe f_e 0 pulse(0 {vddd} {12*tk} {tr} {tr} {4*tk-tr} {16*tk})
 vbr br 0 {vddd}
 vpd pdb_e 0 0
-vns n_s 0 pulse(0 {vddd} {12*tk} {tr} {tr} {4*tk-tr} {16*tk})
-vnsa n_sa 0 pulse(0 {vddd} {12*tk} {tr} {tr} {3*tk-tr} {16*tk})
+vns n_s 0 pulse(0 {vddd} {11*tk} {tr} {tr} {5*tk-tr} {16*tk})
+vnsa n_sa 0 pulse(0 {vddd} {11*tk} {tr} {tr} {4*tk-tr} {16*tk})
 .ends phases_half

@@ -47,10 +47,11 @@ cf2 f2 0 5f
 * start: every latch as the ramp's start (-0.25 V) leaves it
 .ic v(f0)=0 v(xfl.f0b)={vdd} v(f1)=0 v(xfl.f1b)={vdd} v(f2)=0 v(xfl.f2b)={vdd}
 + v(xsub.hi)=0 v(xsub.hib)={vdd} v(xsub.lo)={vdd} v(xsub.lob)=0
-* trtol 1 (ngspice's default is 7): the one simulator aid (R16). PSP through OSDI has no voltage
-* limiting, and a large step through a StrongARM's regeneration threw the first Newton iterate
-* volts off; docs/failures/vrefp_timestep.md gives the runs with trtol 7, 1 and 0.1
-.option method=gear reltol=1e-4 trtol=1
+* ngspice's default trtol (7), no simulator aid: at trtol 1 this deck stopped at fast_hot at
+* 1.21 us ('timestep too small' on a flash strobe), before and after subadc15's restoring strobe
+* inverters; at trtol 7 it finishes at all three corners with the same figures as trtol 1 at tt
+* (docs/failures/vrefp_timestep.md, last sections)
+.option method=gear reltol=1e-4
 .control
 tran 0.1n 25.45u 0 2n
 meas tran vsa find v(vdda) at=1n

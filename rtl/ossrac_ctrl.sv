@@ -14,6 +14,13 @@
 //   full: s_o A, a_o B, s_e B, a_e A (every pair).
 //   half: the odd sample slot is S0, S2, S1 for pairs 1, 2, 3; amp1 (a_o) is the next slot,
 //         phase 3 (a_e = x_e = f_e, the even caps on OTA_o) the one after; s_e = amp1.
+//         s_o and sa_o of pairs 2 and 3 rise a tick before their slot, in the gap tick of the
+//         pair before (its OTA_o reset, its outputs shorted and joined to its pair output by
+//         br): the odd caps then leave the previous conversion's charge there, not at the start
+//         of that pair's phase 3, where it threw amp2 up to 270 mV away from its target, about
+//         1.8 mV of the 2.5 mV settle_half missed at slow_cold (docs/failures/settle_states.md,
+//         cause 4). Pair 1 samples the converter input, with no pair before it: its lines keep
+//         the slot.
 //   rst_o: from the odd sample slot's start until amp1 starts (the gap tick included), and at
 //         half rate the gap tick between amp1 and phase 3 (review R1): no OTA is left open loop
 //         without reset in the tick before an amplify phase (review R18). Full rate [1,9).
@@ -187,8 +194,9 @@ module ossrac_ctrl #(
             j0 = hs_samp(k);               // odd sample
             j1 = (j0 + 1) % 3;             // amp1: odd caps on OTA_o; even caps sample it
             j2 = (j0 + 2) % 3;             // phase 3: even caps on OTA_o through x_e, f_e
-            l[S_O]   = win(t, hs_lo(j0), hs_hi(j0));
-            l[SA_O]  = win(t, hs_lo(j0), hs_sa(j0));
+            // pairs 2 and 3: from the gap tick of the pair before (its outputs shorted)
+            l[S_O]   = win(t, hs_lo(j0) - ((k == 1) ? 0 : 1), hs_hi(j0));
+            l[SA_O]  = win(t, hs_lo(j0) - ((k == 1) ? 0 : 1), hs_sa(j0));
             l[A_O]   = win(t, hs_lo(j1), hs_hi(j1));
             // sampling up to amp1's start, and the gap tick before phase 3 (R1, R18)
             l[RST_O] = win(t, hs_lo(j0), hs_lo(j1)) | win(t, hs_hi(j1) % 16, hs_lo(j2));

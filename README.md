@@ -26,11 +26,12 @@ estimated wire loads) unless named, and each names its run. Limits are the speci
 (signoff/ossrac.limits.toml); the project's own rows are in signoff/ossrac.toml. The behavioural
 model, the logic's flow and the datasheet are not built yet (signoff/pending).
 Every transient deck runs with one integration setting and trtol 1, the one simulator aid
-(PSP through OSDI has no voltage limiting; docs/failures/vrefp_timestep.md).
+(PSP through OSDI has no voltage limiting; docs/failures/vrefp_timestep.md), except
+benches/thresholds.sp, which runs at ngspice's default trtol 7: at trtol 1 it stops at fast_hot.
 
 The table is what `signoff run signoff/ossrac.toml` printed for each row in the clean-clone CI
-run of commit 568b4f2 (docs/runtime.md; the commits after it change the docs and the pending
-list only): the worst value over the corners the row holds (tt, slow_cold, fast_hot, 1.14 to
+run of commit 568b4f2 (docs/runtime.md; the commits after it changed benches, circuits and the
+logic, and their own runs are named in docs/runtime.md and docs/failures/): the worst value over the corners the row holds (tt, slow_cold, fast_hot, 1.14 to
 1.26 V, -20 to 85 C), where it fell, and the range.
 That run failed (SIGNOFF FAIL): power_full, power_ratio, subadc_threshold and flash_threshold
 gave no value (the power run's time-out, a stop at fast_hot) and had no pending row; they are on

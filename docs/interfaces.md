@@ -60,8 +60,8 @@ vcm (D = 0) or vrefn (D = -1); the n side takes the opposite reference.
 Per pair k = 1, 2, 3 (in the logic's output vector in this order, 18 lines a pair):
 | line | meaning |
 |---|---|
-| s_o | odd caps' bottom plates sample the pair input |
-| sa_o | odd caps' top plates to vcmi (advanced sample: falls one tick before s_o) |
+| s_o | odd caps' bottom plates sample the pair input; at half rate pairs 2 and 3 start a tick before their slot, in the gap tick of the pair before, whose outputs rst_o then shorts (the caps leave the previous sample's charge there, not at that pair's phase 3) |
+| sa_o | odd caps' top plates to vcmi (advanced sample: falls one tick before s_o; starts with s_o) |
 | a_o | odd caps amplify on OTA_o (DAC switches of Cs_o, Cf_o bottom to OTA_o output) |
 | rst_o | OTA_o outputs shorted (and its CMFB refresh): from the odd sampling slot's start until amp1 starts (the gap tick included), and the gap tick between amp1 and phase 3 at half rate, so no OTA is open loop without reset in the tick before an amplify phase [R1, R18] |
 | cm_o | OTA_o's CMFB share phase: inside OTA_o's amplify slots, a tick clear of rst_o (refresh and share never meet on an edge) |

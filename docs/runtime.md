@@ -13,6 +13,10 @@ Each line names the run; none of these is a CI run.
 | one convert_full segment at tt after the fix, gear, reltol 1e-3, largest step 2 ns | 4.7 us | about 27 min with about 11 runs sharing 8 cores | finished; the other three segments of that run stopped |
 | convert_full at tt, after the fix, with each stopped segment run again (benches/convert_seg.py) | 4 x 4.7 us, three segments twice | 37 min for the bench, with 8 to 9 runs sharing 8 cores | finished: SNDR 48.94 dB, SFDR 58.96 dB |
 | power at tt, `signoff sim signoff/ossrac.toml power --corner tt` (benches/power.py: two runs side by side, full: power-on at full rate then half; half: power-on at half rate then full; NS = 3, trtol 1) | 5.9 us and 4.2 us | 35.5 min for the bench; ngspice CPU about 2,125 s (run full, 360 core-s a us) and 1,303 s (run half, 310 core-s a us), 3,432 s in all, with 5 to 7 other ngspice runs sharing 8 cores | finished: 1.0969 mW, 0.5585 mW, ratio 0.5092, 0 codes off (docs/failures/valid_cm_settling.md) |
+| convert_full at tt, commit 1beafc2, `signoff sim signoff/ossrac.toml convert_full --corner tt` (four segments side by side, trtol 1) | 4 x about 6 us | 68.6 min for the bench (its time-out is 90 min), 11,515 CPU s (192 CPU minutes), with 4 to 16 other ngspice runs on the 8 cores | finished: SNDR 49.075 dB, SFDR 57.82 dB |
+| the same from a copy at trtol 7 (`set xtrtol=7`) | 4 x about 6 us | 50.3 min, 6,967 CPU s | segment 0 stopped at 5.20387 us ('timestep too small'); a continuous run of the same stimulus stopped at the same time (1,516 CPU s) (docs/failures/vrefp_timestep.md) |
+| settle, one corner, after the half-rate phase change (`signoff sim ... settle --corner C`) | as above | - | ngspice CPU s (full + half deck): 277 + 365 at slow_cold, 278 + 367 at tt, 283 + 367 at fast_hot, with 8 to 20 other ngspice runs on the machine |
+| thresholds at trtol 7, one corner without samples (`--samples 0`) | 25.45 us | under 17 min wall each at fast_hot and slow_cold, with about 12 other runs | finished at both (at trtol 1 it stops at fast_hot at 1.21 us); at tt with its 8 samples, 9 runs, all finished |
 
 ## One full-rate segment at tt, before and after each change (review R17)
 

@@ -80,7 +80,7 @@ cm_diff_mv is now the half-rate pair output's CM at the end of phase 3 (cause 2)
 stage 2's comparators read (OTA_o at the end of amp1) differs by at most 4.7 / 1.0 / 5.5 mV at
 full rate and 3.9 / 4.4 / 8.9 mV at half rate (tt / slow_cold / fast_hot).
 
-## Cause 2 (circuit, not changed here): the half-rate pair output's CM settles slowly in phase 3
+## Cause 2 (circuit; its cure, an input hold in pair_core, waits for the layout: cause 4): the half-rate pair output's CM settles slowly in phase 3
 With equal states the pair output's CM at the end of phase 3 (half rate) is still 12 to 19 mV
 below its settled value at tt (cm_diff_mv 19.07 / 7.65 / 22.01 mV at tt / slow_cold / fast_hot). In the
 gap tick before phase 3 (tick 11: OTA_o reset, x_o open, x_e not yet closed) OTA_o's inputs float,
@@ -93,7 +93,7 @@ thresholds by about 3 mV (split-tail comparators, about 0.2 mV a mV): inside the
 Cures to weigh, in the circuit: keep OTA_o's inputs held through the gap tick, or a CM loop that
 holds the output CM while OTA_o is reset.
 
-## Cause 3 (circuit, not changed here): settle_half missed at slow_cold
+## Cause 3 (circuit, not changed here; mended by the logic in cause 4): settle_half missed at slow_cold
 err_half_mv stays 2.52 mV at slow_cold with equal states (half amp2 readings of conversions 2, 3
 and 5: 2.52, 1.35, 1.42 mV; conversions 0, 1, 4: 0.10, 0.50, 0.35 mV; every amp1 reading within
 0.1 mV). It is settling, not a bench effect: from phase 3's start the real-time and the
@@ -108,3 +108,67 @@ conversions 2, 3, 5; 6 mV for conversion 4) except conversion 1 (640 mV, 0.50 mV
 open for the circuit (a faster phase 3 at slow_cold, a smaller kick at its start); whether the
 next pair's real bottom-plate levels at that instant give a larger or smaller kick than the
 bench's load was not run.
+
+## Cause 4 (circuit): what the 2.5 mV at slow_cold was made of, and the fix
+Split (slow_cold, schematic; the composed half-rate deck of `signoff sim signoff/ossrac.toml settle
+--corner slow_cold` copied outside the repository and changed as listed, both runs each time; an
+ideal 50-ohm switch where named, closed in tick 11 of every conversion in both runs). err_half_mv,
+then the amp2 errors of conversions 0 to 5 (mV):
+
+| run | err_half_mv | amp2 errors |
+|---|---|---|
+| as built | 2.469 | 0.09 0.49 2.47 1.26 0.26 1.33 |
+| kick removed: the next pair's load caps set to that conversion's settled amp2 in tick 11 | 0.448 | 0.09 0.26 0.33 0.40 0.26 0.45 |
+| CM run-up removed: OTA_o's inputs held at vcmi in tick 11 | 1.825 | 0.07 0.32 1.82 0.88 0.03 0.92 |
+| both | 0.229 | 0.07 0.23 0.06 0.10 0.01 0.11 |
+| br four times wider (wn 16 um, wp 32 um), nothing else | 6.798 | 1.30 6.80 1.51 1.09 1.02 1.10 |
+
+So at conversion 2 (the worst reading) the kick is about 1.8 mV, the CM run-up about 0.3 mV and
+the plain settling 0.06 mV (0.23 mV at conversion 1, a full-scale output from reset); the parts
+do not add (0.4 mV is their interplay). The waveforms show why the kick costs so much: the pair
+output follows OTA_o through br, a tgate that at 0.6 V and slow_cold is weak; 10 ns into phase 3
+(conversion 2, inputs held) OTA_o's output stood 59 mV (differential) ahead of the pair output
+while the load moved about 9.5 mV/ns, about 9 kOhm a side with the 0.7 pF of load (an estimate
+from the waveform), a time constant of about 6 to 7 ns for the previous sample's charge.
+A wider br was worse (last row): with the CM run-up still there, 10 ns into phase 3 of conversion
+1 the pair output's CM had fallen to 546 mV, and at 37.45 ns OTA_o's output still moved (-317.1 mV;
+the settled pair output -319.9 mV); not traced further, and a wider br with the inputs held was not run to its end.
+The bench's load is right in charge: the next pair's odd caps hold Cs at its DAC level and Cf at
+its residue 2v - D VR, whose mean with Cs = Cf is its input v, the previous sample that
+benches/nextload.inc holds (an argument, not a run).
+
+Fix (the logic): at half rate s_o and sa_o of pairs 2 and 3 rise a tick before their slot, in the
+gap tick of the pair before, while its rst_o shorts OTA_o's outputs and br carries that to the
+pair output, so the next pair's caps leave the previous sample's charge there, not at phase 3's
+start (rtl/ossrac_ctrl.sv; benches/phases.inc's next-pair lines follow: [11,16), sa [11,15)).
+Pair 1 keeps its slot. The logic bench is met with it (`signoff sim signoff/ossrac.toml logic
+--corner tt`: 0 failures, 0 unknown outputs).
+
+Tried and not taken in yet: OTA_o's inputs held at vcmi in the gap tick by two 1 um NMOS in series
+a side in pair_core (gates x_ob and rst_o, four devices). With the phase change it gave 0.6054 mV
+at slow_cold (against 0.856 mV without it), 0.0970 at tt and 0.1581 at fast_hot (`signoff sim`,
+schematic, on a tree with both changes), and cm_diff_mv 3.88 / 9.51 / 12.27 mV. The drawn pair
+(layout/pair_core.py) does not draw the four devices yet, and the extracted pair and the whole
+converter were not run with them, so they wait for the layout. With ideal switches in their
+place (outside the repository) 0.570 mV.
+
+br's width, with both parts (slow_cold, half-rate deck only, copies outside the repository):
+wn 8 um / wp 16 um gave 0.284 mV (0.11 0.28 0.19 0.09 0.15 0.10), wn 16 / wp 32 um 2.390 mV
+(1.83 2.39 0.99 0.78 0.93 0.78); br stays 4 / 8 um: a wider br moves the drawn pair, the stab
+bench's copies and OTA_o's phase-3 load, its tt and fast_hot figures were not run, and why the
+widest is worse was not traced.
+
+Result with the phase change alone, as committed (`signoff sim signoff/ossrac.toml settle
+--corner C`, schematic; 10 to 20 other ngspice runs shared the 8 cores):
+
+| corner | err_half_mv before / after | err_full_mv after (stage 2) | cm_diff_mv after | ngspice CPU s (full + half) |
+|---|---|---|---|---|
+| slow_cold | 2.519 / 0.856 | 0.0117 (0.0118) | 9.734 | 277 + 365 |
+| tt | 0.2041 / 0.1582 | 0.0215 (0.0311) | 17.28 | 278 + 367 |
+| fast_hot | 0.1451 / 0.0798 | 0.0171 (0.0335) | 17.62 | 283 + 367 |
+
+Before: the table of cause 1 (the tree before the sub-ADC's restored strobe and the longer
+bootstrap cap). settle_half is met at all three corners, with 0.14 mV of room at slow_cold.
+Not run with the phase change: stab and noise (they do not use the phases); the extracted pair
+(signoff/pair_core.toml runs settle_full only, whose phases did not change); other corners than
+these three. convert_half and power at tt: see signoff/pending and docs/runtime.md.

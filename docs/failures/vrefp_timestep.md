@@ -289,3 +289,30 @@ without voltage limiting in PSP through OSDI) and the flash's strobe, whose wild
 the same before and after; any change of circuit or step can still turn one of them into a NaN.
 Not run at trtol 7 with this change: settle at slow_cold and fast_hot, the other convert
 segments, power, chain_cm, decide and flash (these two ran at trtol 1 only).
+
+## The convert_full record at trtol 7 and at trtol 1, with the restoring inverters (third attempt)
+
+Runs: `signoff sim signoff/ossrac.toml convert_full --corner tt` on commit 1beafc2 (schematic,
+four segments side by side), once as committed (trtol 1) and once from a copy whose
+benches/adc_run.py had `trtol=7` in its options and `set xtrtol=7` before `tran` (the log
+printed "Override trtol to 7 for xspice 'A' devices"); both records ran at the same time, with
+3 to 5 other ngspice runs on the 8 cores.
+
+| setting | result | CPU (signoff sim, user) | wall |
+|---|---|---|---|
+| trtol 1 | all four segments finished: SNDR 49.075 dB, SFDR 57.82 dB, codes 8 to 247 | 11,515 s | 68.6 min |
+| trtol 7 | segment 0 stopped at 5.20387 us ('timestep too small', 2.5e-21 s; kit resistor warnings 'V(i1,c) greater than vmax' in the CMFB and OTA of pair 1 just before); segments 1 to 3 finished (39,309 time points in segment 1) | 6,967 s for the four (segment 0 stopped 0.9 us before its end) | 50.3 min |
+
+A continuous run of the same stimulus at trtol 7 (--segments 1, the same copy) stopped at the
+same time, 5.20387 us (1,516 CPU s, 44.7 min wall): the stop is reproducible, not a matter of
+load. So the restoring inverters did not bring trtol 7 back to the whole converter: the
+mechanism (a step across a regeneration or a switch edge with PSP's unlimited Newton iterates)
+is still there, and the co-simulated decks (benches/adc_run.py) stay at trtol 1, the one stated
+aid. Whether trtol 7 and trtol 1 give the same SNDR within 0.2 dB could not be shown, since no
+record at trtol 7 finished.
+
+benches/thresholds.sp is the one deck moved to trtol 7: at trtol 1 it stopped at fast_hot at
+1.21 us (a flash strobe; the clean-clone CI run of 568b4f2, and again on this circuit,
+`signoff sim ... thresholds --corner fast_hot`), while at trtol 7 it finished at all three corners
+(`signoff sim ... thresholds --corner C --samples 0`: sub 6.542 / 2.523 mV, flash 4.570 /
+4.547 mV at fast_hot / slow_cold; at tt see the section above, 2.538 and 2.564 mV both ways).
