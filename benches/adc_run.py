@@ -52,7 +52,6 @@ def deck(title, header, netlist, tclk, body, tstop, save, data):
 .save {" ".join(save)}
 .control
 tran 0.2n {tstop:.6g} 0 {TMAX} uic
-rusage totcputime
 set wr_singlescale
 set wr_vecnames
 set numdgt=16
@@ -101,7 +100,7 @@ def stopped(log_text):
 
 
 def run_all(folders, data):
-    """Runs every folder's deck side by side; returns the CPU seconds each reported. Exits
+    """Runs every folder's deck side by side; returns each run's CPU seconds (user + system). Exits
     non-zero if any run stopped or left no data file named `data`."""
     runs = []
     for folder in folders:
@@ -112,29 +111,20 @@ def run_all(folders, data):
     failed = []
     cpu = []
     for folder, log, process in runs:
-        process.wait()
+        # wait4 gives the run's own CPU time: this ngspice prints none in batch mode (rusage)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
         log.close()
         text = open(os.path.join(folder, "run.log"), errors="replace").read()
         why = stopped(text)
         if process.returncode != 0 or why or not os.path.exists(os.path.join(folder, data)):
             failed.append(f"{folder}: exit {process.returncode}, {why or 'no data file'}")
-        cpu.append(cpu_seconds(text))
+        cpu.append(usage.ru_utime + usage.ru_stime)
     if failed:
         for line in failed:
             print(f"adc_run: run failed: {line} (see its run.log)", file=sys.stderr)
         sys.exit(1)
     return cpu
-
-
-def cpu_seconds(log_text):
-    """ngspice's 'Total CPU time (seconds) = N' of a run, or nan if it printed none."""
-    for line in log_text.splitlines():
-        if line.strip().startswith("Total CPU time"):
-            try:
-                return float(line.split("=")[1].split()[0])
-            except (IndexError, ValueError):
-                return float("nan")
-    return float("nan")
 
 
 def load(path, names):

@@ -9,9 +9,8 @@ import adc_run  # noqa: E402
 
 
 def test_a_finished_run_is_not_stopped():
-    log = "Circuit: convert\nNo. of Data Rows : 12000\nTotal CPU time (seconds) = 812.250\n"
+    log = "Circuit: convert\nNo. of Data Rows : 12000\n"
     assert adc_run.stopped(log) is None
-    assert adc_run.cpu_seconds(log) == pytest.approx(812.25)
 
 
 def test_timestep_stop_is_found():
@@ -19,8 +18,35 @@ def test_timestep_stop_is_found():
     assert adc_run.stopped(log) is not None
 
 
-def test_missing_cpu_time_is_nan():
-    assert adc_run.cpu_seconds("Circuit: x\n") != adc_run.cpu_seconds("Circuit: x\n")
+RC_DECK = """rc
+v1 a 0 pulse(0 1 0 1n 1n 1u 2u)
+r1 a b 1k
+c1 b 0 1n
+.control
+tran 1n 20u
+wrdata d.dat v(b)
+.endc
+.end
+"""
+
+
+def test_run_all_gives_each_run_its_cpu_time(tmp_path):
+    folders = []
+    for name in ("one", "two"):
+        f = tmp_path / name
+        f.mkdir()
+        (f / "run.sp").write_text(RC_DECK)
+        folders.append(str(f))
+    cpu = adc_run.run_all(folders, "d.dat")
+    assert len(cpu) == 2 and all(c >= 0 and c == c for c in cpu)
+
+
+def test_run_all_fails_on_a_run_without_its_data(tmp_path):
+    f = tmp_path / "bad"
+    f.mkdir()
+    (f / "run.sp").write_text(RC_DECK.replace("wrdata d.dat v(b)", "wrdata other.dat v(b)"))
+    with pytest.raises(SystemExit):
+        adc_run.run_all([str(f)], "d.dat")
 
 
 def test_data_columns_by_name(tmp_path):

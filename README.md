@@ -30,12 +30,11 @@ Every transient deck runs with one integration setting and trtol 1, the one simu
 benches/thresholds.sp, which runs at ngspice's default trtol 7: at trtol 1 it stops at fast_hot.
 
 The table is what `signoff run signoff/ossrac.toml` printed for each row in the clean-clone CI
-run of commit 568b4f2 (docs/runtime.md; the commits after it changed benches, circuits and the
-logic, and their own runs are named in docs/runtime.md and docs/failures/): the worst value over the corners the row holds (tt, slow_cold, fast_hot, 1.14 to
-1.26 V, -20 to 85 C), where it fell, and the range.
-That run failed (SIGNOFF FAIL): power_full, power_ratio, subadc_threshold and flash_threshold
-gave no value (the power run's time-out, a stop at fast_hot) and had no pending row; they are on
-signoff/pending now, which was not run again.
+run of commit e6e7c6f (docs/runtime.md): the worst value over the corners the row holds (tt,
+slow_cold, fast_hot, 1.14 to 1.26 V, -20 to 85 C), where it fell, and the range. That run ended
+SIGNOFF OPEN (every failing row is on signoff/pending), and `signoff run signoff/pair_core.toml`
+SIGNOFF PASS. Every figure in it is from the schematic; the drawn pair is judged extracted only
+by signoff/pair_core.toml (below). The whole-converter records (convert_*) ran at tt only.
 
 | row | verdict | as printed |
 |---|---|---|
@@ -46,20 +45,20 @@ signoff/pending now, which was not run again.
 | dnl_half | fail (pending) | there is no [[bench]] named model yet |
 | missing_full | fail (pending) | there is no [[bench]] named model yet |
 | missing_half | fail (pending) | there is no [[bench]] named model yet |
-| agreement | error (pending) | 3 of 3 runs gave no value: at tt, the command of bench convert_full exited with 1: meas.codes.CodeError: time must be one increasing vector; see build/signoff/ossrac/spec ... |
-| settle_full | error (pending) | 3 of 3 runs gave no value: at tt, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/signoff/ossrac/spec/settle/tt/run.log |
-| settle_half | error (pending) | 3 of 3 runs gave no value: at tt, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/signoff/ossrac/spec/settle/tt/run.log |
-| ota_pm_full | pass | 90.2563 deg (at least 60) at fast_hot; 3 values from 90.256 to 93.821 |
-| ota_pm_half | pass | 91.3639 deg (at least 60) at fast_hot; 3 values from 91.364 to 96.783 |
-| cmfb_pm_full | pass | 87.9108 deg (at least 50) at slow_cold; 3 values from 87.911 to 89.762 |
-| cmfb_pm_half | pass | 91.4694 deg (at least 50) at fast_hot; 3 values from 91.469 to 108.14 |
-| noise | pass | 0.123289 LSB rms (at most 0.3) at fast_hot; 3 values from 0.095283 to 0.12329 |
-| power_full | error | 1 of 1 runs gave no value: at tt, the command of bench power had not finished after 60 minutes (patience = 3 triples every time-out); see build/signoff/ossrac/spec/power/ ... |
-| power_ratio | error | 1 of 1 runs gave no value: at tt, the command of bench power had not finished after 60 minutes (patience = 3 triples every time-out); see build/signoff/ossrac/spec/power/ ... |
+| agreement | fail (pending) | 3 of 3 runs gave no value: at tt, no line 'agree_db = number' was printed (only: sndr_db, sfdr_db, codes_min, codes_max); see build/signoff/ossrac/spec/convert_full/tt/co ... |
+| settle_full | pass | 0.0215 mV (at most 1) at tt; 3 values from 0.0117 to 0.0215 |
+| settle_half | pass | 0.856 mV (at most 1) at slow_cold; 3 values from 0.07975 to 0.856 |
+| ota_pm_full | pass | 90.2601 deg (at least 60) at fast_hot; 3 values from 90.26 to 93.824 |
+| ota_pm_half | pass | 91.3663 deg (at least 60) at fast_hot; 3 values from 91.366 to 96.784 |
+| cmfb_pm_full | pass | 87.9202 deg (at least 50) at slow_cold; 3 values from 87.92 to 89.778 |
+| cmfb_pm_half | pass | 91.4713 deg (at least 50) at fast_hot; 3 values from 91.471 to 108.14 |
+| noise | pass | 0.123504 LSB rms (at most 0.3) at fast_hot; 3 values from 0.095555 to 0.1235 |
+| power_full | pass | 1.0994 mW (at most 3.2) at tt |
+| power_ratio | pass | 0.4796 ratio (at most 0.6) at tt |
 | startup | pass | 1.07175 us (at most 5) at slow_cold; 3 values from 0.97641 to 1.0717 |
-| convert_full_tt | error (pending) | 1 of 1 runs gave no value: at tt, the command of bench convert_full exited with 1: meas.codes.CodeError: time must be one increasing vector; see build/signoff/ossrac/spec ... |
-| convert_full | error (pending) | 3 of 3 runs gave no value: at tt, the command of bench convert_full exited with 1: meas.codes.CodeError: time must be one increasing vector; see build/signoff/ossrac/spec ... |
-| convert_half_tt | pass | 48.506 dB (at least 45) at tt |
+| convert_full_tt | pass | 49.109 dB (at least 45) at tt |
+| convert_full | error (pending) | 2 of 3 runs gave no value: at slow_cold, the command of bench convert_full exited with 1: convert_seg: not run at the corner slow_cold: this configuration runs the record ... |
+| convert_half_tt | pass | 47.727 dB (at least 45) at tt |
 | convert_half | error (pending) | 2 of 3 runs gave no value: at slow_cold, the command of bench convert_half exited with 1: convert_seg: not run at the corner slow_cold: this configuration runs the record ... |
 | logic_bench | pass | 0 failures (at most 0) at tt |
 | logic_reset | pass | 0 outputs (at most 0) at tt |
@@ -71,28 +70,29 @@ signoff/pending now, which was not run again.
 | startup_zero | pass | 0.38827 us (at most 5) at slow_cold; 3 values from 0.32608 to 0.38827 |
 | startup_ramp | pass | 0 us (at most 5) at tt; 3 values from 0 to 0 |
 | ota_headroom | pass | 12.5703 mV (at least 0) at slow_cold; 3 values from 12.57 to 45.148 |
-| switch_spread | pass | 197.57 ohm (at most 300) at slow_cold; 3 values from 63.71 to 197.57 |
-| decision_time | pass | 1.41498 ns (at most 12.5) at slow_cold; 3 values from 1.137 to 1.415 |
+| switch_spread | pass | 62.44 ohm (at most 300) at slow_cold; 3 values from 24.93 to 62.44 |
+| decision_time | pass | 1.49914 ns (at most 12.5) at slow_cold; 3 values from 1.1964 to 1.4991 |
 | decision_agree | pass | 0 cases (at most 0) at tt; 3 values from 0 to 0 |
 | flash_bits | pass | 0 bits (at most 0) at tt; 3 values from 0 to 0 |
-| pon_codes | error (pending) | 3 of 3 runs gave no value: at tt, the command of bench power had not finished after 60 minutes (patience = 3 triples every time-out); see build/signoff/ossrac/spec/power/ ... |
-| mode_change_codes | error (pending) | 3 of 3 runs gave no value: at tt, the command of bench power had not finished after 60 minutes (patience = 3 triples every time-out); see build/signoff/ossrac/spec/power/ ... |
-| subadc_threshold | error | 1 of 3 runs gave no value: at fast_hot, ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.21e-06, timestep = 2.5e-21: trouble with node "vrefp", tran simulation(s) ... |
-| subadc_threshold_mismatch | pass | 23.02751 mV (at most 30) at tt, 3sigma of 8 samples; 2 values from -4.2661 to 23.028 |
-| flash_threshold | error | 1 of 3 runs gave no value: at fast_hot, ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.21e-06, timestep = 2.5e-21: trouble with node "vrefp", tran simulation(s) ... |
-| flash_threshold_mismatch | pass | 15.32646 mV (at most 16) at tt, 3sigma of 8 samples; 2 values from -0.047987 to 15.326 |
+| pon_codes | pass | 0 codes (at most 0) at tt; 3 values from 0 to 0 |
+| mode_change_codes | pass | 0 codes (at most 0) at tt; 3 values from 0 to 0 |
+| subadc_threshold | pass | 6.5418 mV (at most 30) at fast_hot; 3 values from 2.5233 to 6.5418 |
+| subadc_threshold_mismatch | pass | 21.07274 mV (at most 30) at tt, 3sigma of 8 samples; 2 values from -2.2729 to 21.073 |
+| flash_threshold | pass | 4.5704 mV (at most 16) at fast_hot; 3 values from 2.5644 to 4.5704 |
+| flash_threshold_mismatch | fail (pending) | 16.84042 mV (at most 16) at tt, 3sigma of 8 samples; 2 values from -1.3427 to 16.84, 1 outside |
 | stage1_ratio_mismatch | pass | -0.1321612 LSB (at least -0.14, at most 0.14) at tt, 3sigma of 30 samples; 2 values from -0.13216 to 0.12012 |
 | ota_offset_mismatch | pass | 16.99886 mV (at least -30, at most 30) at tt, 3sigma of 30 samples; 2 values from -13.026 to 16.999 |
 
 What is open, and why, is signoff/pending (CI prints it). Run times are in docs/runtime.md.
 
-The drawn pair (docs/pair_core_layout.png, `make layout`, 374 x 144 um) passed DRC and LVS, and
-settle_full on the extracted pair gave 0.194 / 0.273 / 0.084 mV at tt / slow_cold / fast_hot, in
-a run of signoff/pair_core.toml on these netlists outside CI (SIGNOFF PASS there); CI runs it
-after signoff/ossrac.toml.
+The drawn pair (docs/pair_core_layout.png, `make layout`, 374 x 144 um) passed DRC, LVS and
+settle_full on the extracted pair in the same CI run (signoff/pair_core.toml, SIGNOFF PASS:
+0.2734 mV at slow_cold, from 0.084 to 0.2734 mV over the three corners; limit 1 mV); CI runs it
+beside signoff/ossrac.toml. The half-rate input hold in OTA_o (signoff/pending, input_hold) is not
+drawn yet.
 
-The full-rate spectrum below is from the convert_full record of an earlier version (before the
-repairs R12 to R18; SNDR 48.94 dB, SFDR 58.96 dB at tt, schematic), written by
+The full-rate spectrum below is from the convert_full record of the CI run of e6e7c6f (SNDR
+49.109 dB, SFDR 58.302 dB at tt, schematic, four segments at trtol 1), written by
 scripts/spectrum_plot.py from that run's codes (`make convert` makes it again):
 
 ![full-rate spectrum at tt, transistors](docs/spectrum_full.png)

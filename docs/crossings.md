@@ -18,19 +18,25 @@ not named there was not run at the crossings.
 
 ## Runs and results
 
-- startup, startup_hold, stab, noise: met at all four corners.
-- ron (switch_spread, at most 300 ohm): 429.5 ohm at ss_bcs with the one-unit boost cap. Mended:
-  the boost cap of ip/bootsw.sp is one 7 x 12 um MIM plate (docs/failures/bootstrap_boost_bcs.md);
-  after it 33.70 / 40.36 / 86.48 / 19.93 ohm at ss_cold_hv / ff_hot_lv / ss_bcs / ff_wcs. The case
-  stays as the row switch_spread, run at the crossings by `make crossings`.
+One `make crossings` run of commit e6e7c6f (all nine benches, about 50 minutes on one or two
+cores beside other runs; logs in build/crossings/, not committed). Every row is met at all four
+corners except ota_headroom at two:
+
+- startup, startup_hold, stab, noise, decide (decision_time 1.17 to 1.48 ns, decision_agree 0),
+  flash (flash_bits 0): met at all four corners.
+- settle (schematic, benches/settle_run.py): settle_full 0.0102 to 0.0402 mV, settle_half 0.116 to
+  0.330 mV (at most 1 mV): met at all four; the worst half-rate figure of the three sign-off
+  corners, 0.856 mV at slow_cold, is not crossed here.
+- ron (switch_spread, at most 300 ohm): 429.5 ohm at ss_bcs with the one-unit boost cap in an
+  earlier run. Mended: the boost cap of ip/bootsw.sp is one 7 x 12 um MIM plate
+  (docs/failures/bootstrap_boost_bcs.md); now 33.70 / 40.36 / 86.48 / 19.93 ohm at ss_cold_hv /
+  ff_hot_lv / ss_bcs / ff_wcs. The case stays as the row switch_spread at the crossings.
 - ota_margins (ota_headroom, at least 0 mV): met at ss_cold_hv (9.78 mV) and ff_wcs (31.28 mV);
   missed at ff_hot_lv (-18.74 mV) and ss_bcs (-2.20 mV). At ff_hot_lv the PMOS cascodes (xm5,
   xm6, -18.7 mV) and loads (xm8, xm8f, +19.7 and +18.6 mV) together need about 1 mV more than the
   0.38 V left between the swing's top (0.76 V) and the 1.14 V supply: two PMOS Vdsat at 85 C do
-  not fit there. The constant-gm bias on its rppd resistor giving more current with bcs
-  resistors is a likely second part (not run apart). At ss_bcs the device was not read. Not
-  mended: the cure (wider PMOS loads and cascodes, and the feedforward replica that copies
-  them) changes the OTA, every bench that uses it and the drawn pair. Listed in signoff/pending
-  (crossings_run).
-- decide, flash, settle: see the table if they were run; otherwise not run at the crossings yet
-  (signoff/pending, crossings_run).
+  not fit there with the margin the bench asks of each. The constant-gm bias on its rppd
+  resistor giving more current with bcs resistors is a likely second part (not run apart). At
+  ss_bcs which device sets the figure was not read. Not mended: the cure (wider PMOS loads and
+  cascodes, and the feedforward replica that copies them) changes the OTA, every bench that uses
+  it and the drawn pair. Listed in signoff/pending (crossings_run).

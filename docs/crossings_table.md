@@ -13,31 +13,51 @@
 | startup_hold | ss_bcs | startup_ramp | met on the schematic | 0 us (at most 5) |
 | startup_hold | ff_wcs | startup_zero | met on the schematic | 0.344822 us (at most 5) |
 | startup_hold | ff_wcs | startup_ramp | met on the schematic | 0 us (at most 5) |
-| stab | ss_cold_hv | ota_pm_full | met on the schematic | 91.7144 deg (at least 60) |
-| stab | ss_cold_hv | ota_pm_half | met on the schematic | 92.9411 deg (at least 60) |
-| stab | ss_cold_hv | cmfb_pm_full | met on the schematic | 87.2293 deg (at least 50) |
+| stab | ss_cold_hv | ota_pm_full | met on the schematic | 91.7168 deg (at least 60) |
+| stab | ss_cold_hv | ota_pm_half | met on the schematic | 92.9426 deg (at least 60) |
+| stab | ss_cold_hv | cmfb_pm_full | met on the schematic | 87.2441 deg (at least 50) |
 | stab | ss_cold_hv | cmfb_pm_half | met on the schematic | 102.167 deg (at least 50) |
-| stab | ff_hot_lv | ota_pm_full | met on the schematic | 90.8048 deg (at least 60) |
-| stab | ff_hot_lv | ota_pm_half | met on the schematic | 91.8084 deg (at least 60) |
-| stab | ff_hot_lv | cmfb_pm_full | met on the schematic | 92.3833 deg (at least 50) |
-| stab | ff_hot_lv | cmfb_pm_half | met on the schematic | 93.4813 deg (at least 50) |
-| stab | ss_bcs | ota_pm_full | met on the schematic | 93.992 deg (at least 60) |
-| stab | ss_bcs | ota_pm_half | met on the schematic | 97.9725 deg (at least 60) |
-| stab | ss_bcs | cmfb_pm_full | met on the schematic | 89.0859 deg (at least 50) |
+| stab | ff_hot_lv | ota_pm_full | met on the schematic | 90.8088 deg (at least 60) |
+| stab | ff_hot_lv | ota_pm_half | met on the schematic | 91.8109 deg (at least 60) |
+| stab | ff_hot_lv | cmfb_pm_full | met on the schematic | 92.3983 deg (at least 50) |
+| stab | ff_hot_lv | cmfb_pm_half | met on the schematic | 93.4832 deg (at least 50) |
+| stab | ss_bcs | ota_pm_full | met on the schematic | 93.9952 deg (at least 60) |
+| stab | ss_bcs | ota_pm_half | met on the schematic | 97.9748 deg (at least 60) |
+| stab | ss_bcs | cmfb_pm_full | met on the schematic | 89.0946 deg (at least 50) |
 | stab | ss_bcs | cmfb_pm_half | met on the schematic | 110.606 deg (at least 50) |
-| stab | ff_wcs | ota_pm_full | met on the schematic | 90.4658 deg (at least 60) |
-| stab | ff_wcs | ota_pm_half | met on the schematic | 91.2664 deg (at least 60) |
-| stab | ff_wcs | cmfb_pm_full | met on the schematic | 88.0519 deg (at least 50) |
-| stab | ff_wcs | cmfb_pm_half | met on the schematic | 99.0947 deg (at least 50) |
+| stab | ff_wcs | ota_pm_full | met on the schematic | 90.4686 deg (at least 60) |
+| stab | ff_wcs | ota_pm_half | met on the schematic | 91.2683 deg (at least 60) |
+| stab | ff_wcs | cmfb_pm_full | met on the schematic | 88.0696 deg (at least 50) |
+| stab | ff_wcs | cmfb_pm_half | met on the schematic | 99.0949 deg (at least 50) |
 | ota_margins | ss_cold_hv | ota_headroom | met on the schematic | 9.78094 mV (at least 0) |
 | ota_margins | ff_hot_lv | ota_headroom | missed on the schematic | -18.7418 mV (at least 0) |
 | ota_margins | ss_bcs | ota_headroom | missed on the schematic | -2.19647 mV (at least 0) |
 | ota_margins | ff_wcs | ota_headroom | met on the schematic | 31.2835 mV (at least 0) |
-| ron | ss_cold_hv | switch_spread | met on the schematic | 83.74 ohm (at most 300) |
-| ron | ff_hot_lv | switch_spread | met on the schematic | 118.09 ohm (at most 300) |
-| ron | ss_bcs | switch_spread | missed on the schematic | 429.5 ohm (at most 300) |
-| ron | ff_wcs | switch_spread | met on the schematic | 41.79 ohm (at most 300) |
-| noise | ss_cold_hv | noise | met on the schematic | 0.0898688 LSB rms (at most 0.3) |
-| noise | ff_hot_lv | noise | met on the schematic | 0.120788 LSB rms (at most 0.3) |
-| noise | ss_bcs | noise | met on the schematic | 0.105439 LSB rms (at most 0.3) |
-| noise | ff_wcs | noise | met on the schematic | 0.112523 LSB rms (at most 0.3) |
+| ron | ss_cold_hv | switch_spread | met on the schematic | 33.7 ohm (at most 300) |
+| ron | ff_hot_lv | switch_spread | met on the schematic | 40.36 ohm (at most 300) |
+| ron | ss_bcs | switch_spread | met on the schematic | 86.48 ohm (at most 300) |
+| ron | ff_wcs | switch_spread | met on the schematic | 19.93 ohm (at most 300) |
+| decide | ss_cold_hv | decision_time | met on the schematic | 1.22561 ns (at most 12.5) |
+| decide | ss_cold_hv | decision_agree | met on the schematic | 0 cases (at most 0) |
+| decide | ff_hot_lv | decision_time | met on the schematic | 1.34087 ns (at most 12.5) |
+| decide | ff_hot_lv | decision_agree | met on the schematic | 0 cases (at most 0) |
+| decide | ss_bcs | decision_time | met on the schematic | 1.47957 ns (at most 12.5) |
+| decide | ss_bcs | decision_agree | met on the schematic | 0 cases (at most 0) |
+| decide | ff_wcs | decision_time | met on the schematic | 1.17306 ns (at most 12.5) |
+| decide | ff_wcs | decision_agree | met on the schematic | 0 cases (at most 0) |
+| flash | ss_cold_hv | flash_bits | met on the schematic | 0 bits (at most 0) |
+| flash | ff_hot_lv | flash_bits | met on the schematic | 0 bits (at most 0) |
+| flash | ss_bcs | flash_bits | met on the schematic | 0 bits (at most 0) |
+| flash | ff_wcs | flash_bits | met on the schematic | 0 bits (at most 0) |
+| noise | ss_cold_hv | noise | met on the schematic | 0.0900911 LSB rms (at most 0.3) |
+| noise | ff_hot_lv | noise | met on the schematic | 0.121013 LSB rms (at most 0.3) |
+| noise | ss_bcs | noise | met on the schematic | 0.105729 LSB rms (at most 0.3) |
+| noise | ff_wcs | noise | met on the schematic | 0.112732 LSB rms (at most 0.3) |
+| settle | ss_cold_hv | settle_full | met on the schematic | 0.0402 mV (at most 1) |
+| settle | ss_cold_hv | settle_half | met on the schematic | 0.3296 mV (at most 1) |
+| settle | ff_hot_lv | settle_full | met on the schematic | 0.0107 mV (at most 1) |
+| settle | ff_hot_lv | settle_half | met on the schematic | 0.2088 mV (at most 1) |
+| settle | ss_bcs | settle_full | met on the schematic | 0.0102 mV (at most 1) |
+| settle | ss_bcs | settle_half | met on the schematic | 0.3013 mV (at most 1) |
+| settle | ff_wcs | settle_full | met on the schematic | 0.0381 mV (at most 1) |
+| settle | ff_wcs | settle_half | met on the schematic | 0.1164 mV (at most 1) |

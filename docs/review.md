@@ -25,9 +25,9 @@ Figures from `signoff sim` runs of this version (schematic unless named); runs n
 
 | # | what answers it | run | result |
 |---|---|---|---|
-| R12 | OTA power-down cuts the loads through the cascodes and keeps cmc at vbcm; OTA_e's vbcm held at OTA_o's (xvbh); pdb_e changes with br; CMFB preset for about PON_CONV x 100 ns after reset (rtl/ossrac_ctrl.sv, logic bench rule 25); valid held while the stage CMs settle: PON_HOLD 9 after a full-rate preset, HALF_CONV 6 after a change to half rate (logic bench rule 26, known answers) | power at tt (benches/power.py, stage CMs per conversion) | before the R16 change: 2 codes off by 1 LSB after half-rate power-on, 1 off by 2 LSB after full to half. Present circuit, two runs: the half-rate run stops at 2.670 us (R16), no figure; in the full-rate run the stage CMs are within 2 mV from the first valid sample with the holds, and the codes still off (176, 175) come from sub-ADC decisions (stage 2 near its threshold, stage 3 taking D = 0 at half rate), not from settling (docs/failures/valid_cm_settling.md): open (signoff/pending) |
+| R12 | OTA power-down cuts the loads through the cascodes and keeps cmc at vbcm; OTA_e's vbcm held at OTA_o's (xvbh); pdb_e changes with br; CMFB preset for about PON_CONV x 100 ns after reset (rtl/ossrac_ctrl.sv, logic bench rule 25); valid held while the stage CMs settle: PON_HOLD 9 after a full-rate preset, HALF_CONV 6 after a change to half rate (logic bench rule 26, known answers) | power at tt (benches/power.py: two runs side by side, power-on at full rate then half, and at half rate then a wake; input at least 40 mV from every comparator's threshold; stage CMs per conversion) | `signoff sim signoff/ossrac.toml power --corner tt` on this version (schematic, trtol 1): 0 wrong codes after both power-ons and both changes, p_full 1.0994 mW, p_half 0.5273 mW, ratio 0.4796 (59.7 min wall on a loaded machine, 3,302 CPU s). Against the 2 mV CM criterion the holds are short (PON_HOLD about 12, WAKE_CONV about 15, from the earlier run of docs/failures/valid_cm_settling.md), though no code moved on this input: valid_holds in signoff/pending. In the clean-clone CI run of e6e7c6f: 0 wrong codes after power-on and after both changes at tt, slow_cold and fast_hot (pon_codes and mode_change_codes met); p_full 1.0994 / 0.6934 / 1.7441 mW, ratio 0.4796 / 0.4542 / 0.4888 at tt / slow_cold / fast_hot (the rows hold tt) |
 | R13 | vbcm replica at the main branch's drains with an error amp to vcm; CM feedforward replica on the summing nodes | pair runs outside the repository; power run at tt | steady stage CMs -8 to +3 mV at tt; the chain run at every corner has not finished (pending chain_cm) |
-| R14 | settle: equal warm-ups, CMs printed, edge inputs 40 mV off the thresholds, no figure on a failed measure | settle at three corners, trtol 1 (`signoff sim ... settle --corner C`, benches/settle_run.py: both runs warm up at the real tick, then the counted conversions at the real tick and 4 times (full rate) or 8 times (half rate) longer) | err_full 0.0258 / 0.0064 / 0.0194 mV at tt / slow_cold / fast_hot (met); err_half 0.204 / 2.519 / 0.145 mV (missed at slow_cold: phase-3 settling from a large start kick, not a bench effect); every decision agreed in both runs; about 7.5 CPU minutes a corner (docs/failures/settle_states.md): settle_half open (pending) |
+| R14 | settle: equal warm-ups, CMs printed, edge inputs 40 mV off the thresholds, no figure on a failed measure | settle at three corners, trtol 1 (`signoff sim ... settle --corner C`, benches/settle_run.py: both runs warm up at the real tick, then the counted conversions at the real tick and 4 times (full rate) or 8 times (half rate) longer) | err_full 0.0258 / 0.0064 / 0.0194 mV at tt / slow_cold / fast_hot (met); err_half 0.204 / 2.519 / 0.145 mV (missed at slow_cold: phase-3 settling from a large start kick, not a bench effect); every decision agreed in both runs; about 7.5 CPU minutes a corner. With the half-rate phase change (pairs 2 and 3 sample from the gap tick of the pair before, rtl/ossrac_ctrl.sv): err_half 0.158 / 0.856 / 0.080 mV, err_full 0.0215 / 0.0117 / 0.0171 mV, met; at the four crossing corners settle_half 0.116 to 0.330 mV (docs/failures/settle_states.md, cause 4; docs/crossings.md) |
 | R15 | stab with the switches as drawn, the CMFB loop in each phase | stab at three corners | all margins met (OTA >= 90.3 deg, CMFB >= 87.9 deg); stab_bootstrapped closed |
 | R16 | xmgk in bootsw/bootsw2 (gp defined at turn-off), reference decaps back; trtol 1 in every transient deck, the one stated simulator aid: at trtol 7 a sub-ADC StrongARM's regeneration, taken in one 166 ps step, threw the first Newton iterate 1.2 V below ground (PSP through OSDI has no voltage limiting); cshunt was tried and dropped (it moved the stops) | docs/failures/vrefp_timestep.md | settle finished at tt, slow_cold and fast_hot with trtol 1 (runs outside CI); trtol 0.1 moved its figures by 0.03 mV at most (slow_cold); a convert_half segment that stopped at 0.207 us with trtol 7 ran to 1.2 us with trtol 1; in the CI run of 568b4f2 with trtol 1, thresholds at fast_hot stopped at 1.21 us. subadc15's delayed strobe now goes through restoring inverters (a clock edge whatever the delay's ramp): thresholds finishes at all three corners at trtol 7 and now runs there (at trtol 1 it still stops at fast_hot, a flash strobe); the convert_full record at trtol 7 still stops (segment 0 at 5.20387 us, and a continuous run at the same time), so the co-simulated decks stay at trtol 1 (docs/failures/vrefp_timestep.md, last section): open |
 | R17 | KLU, warm-up from the preset and the CM holds, four segments, convert records at tt only in CI; `set xtrtol=7` given up (its records stopped, R16), so the records run at trtol 1 | docs/runtime.md | convert_full at tt, trtol 1, four segments: SNDR 49.075 dB, 192 CPU minutes and 68.6 min wall on a loaded machine; at trtol 7 a segment stopped (R16), so trtol 1 stays and the trtol comparison could not be made. CPU minutes and wall time of the clean-clone .ci/run in docs/runtime.md; the record check against one continuous 128-sample record: see pending records_check |

@@ -40,33 +40,35 @@ So trtol 7 takes 1.54 times less CPU than trtol 1 on this segment, and KLU 1.12 
 Whether a whole record gives the same SNDR at trtol 1 and trtol 7 (within 0.2 dB) was not run:
 it needs a second record of about 110 core-minutes at trtol 1 (signoff/pending).
 
-Where CI's time goes: the convert records and the power run dominate, each a whole-converter
-transient of about 25 to 30 minutes of wall time on its own core (the record's four segments
-run side by side), about 110 core-minutes for convert_full and about as much for convert_half at
-one corner. With the records run at tt only (the corners come with the next step), the whole
-`signoff run` is expected near 35 to 45 minutes of wall time on 8 cores, over the 30-minute aim.
-What would bring it back: a record with fewer conversions of warm-up (each full-rate segment
-of the four-segment record spends 26 of its 60 conversions (6.0 us) on the preset, the CM hold
-after it and the pipeline fill, set by the logic's PON_CONV and PON_HOLD: 9 more than before the
-hold, docs/failures/valid_cm_settling.md; each half-rate segment, unchanged, the full-rate lead
-and 9 of its 27 half-rate conversions), two segments in
-place of four (less warm-up in all), and the corners' records as make targets outside CI with
-their results recorded.
+Where CI's time goes: see the last section (the whole .ci/run): the whole-converter transients
+(the convert records and the power bench's runs) take nearly all of it.
 
 ## The whole .ci/run on a clean clone
 
 Each run: `HOME=$(mktemp -d) bash .ci/run` in a fresh clone, under /usr/bin/time -v, on this
 project's 8-core machine; CPU minutes are user + system time of the whole run (every ngspice
-included). Other work shared the machine during both runs (up to 6 further ngspice runs).
+included). Other work shared the machine during every run (up to 6 further ngspice runs in the first two; the third: below).
 
 | commit | simulator setting | CPU minutes | wall time | verdict |
 |---|---|---|---|---|
 | 8bf5061 | trtol 7 in the converter's decks (`set xtrtol=7`), no aid | 300.9 (18,005.7 s user + 46.3 s system) | 44.6 min | SIGNOFF FAIL: the power run, thresholds at slow_cold and settle at tt stopped ('timestep too small', R16), rows not on the pending list |
 | 568b4f2 | trtol 1 in every transient deck | 438.5 (26,238.4 s user + 69.1 s system) | 86.6 min | SIGNOFF FAIL: settle hit signoff's 30-minute time-out at every corner and power its 60-minute one; thresholds at fast_hot stopped (R16); the power and threshold rows had no pending row (the list was corrected after this run, not run again) |
+| e6e7c6f | trtol 1 in every transient deck but thresholds (trtol 7); the two configurations' runs side by side; time-outs of convert and power 100 min | 519.1 (31,080.8 s user + 66.8 s system) | 74.2 min | SIGNOFF OPEN (ossrac: every failing row on signoff/pending), SIGNOFF PASS (pair_core); .ci/run exit 0 |
 
-CI's own limit is 120 minutes a run. At trtol 1 this is not a run with room: settle and power
-reach signoff's own time-outs on a loaded machine, and signoff/pair_core.toml (about 8 minutes
-in a run outside CI) comes after it. What would bring it back: fewer conversions a record (two
-segments, shorter warm-up), the power bench's two runs shortened to what its rows read, and a
-circuit cure of R16 so that trtol 7 can come back (1.54 times less CPU on a segment).
-
+CI's own limit is 120 minutes a run. In the run of e6e7c6f other work shared the machine: `make
+crossings` (one or two ngspice runs) for its first 32 minutes, one power run for its first 27
+minutes, and one long convert run, held stopped (SIGSTOP) from the 33rd to the 64th minute and
+running on the one idle core after that. Where the time went: `signoff run signoff/ossrac.toml`
+took 74 minutes, its spec check 4,442 s; the 14 whole-converter transients (the convert_full and
+convert_half records at tt, four segments each, and the power bench's two runs at each of the
+three corners) ran side by side from its start, at about half a core each while the short benches
+ran; convert_half ended after 59 minutes, power after 67 to 69 minutes (tt, fast_hot, slow_cold)
+and convert_full after 74 minutes, against their 100-minute time-outs (with the 60 and 90
+minutes of before, power and convert_full would have been stopped). signoff/pair_core.toml ran
+beside it (its spec check 1,393 s) and ended first. So this is not yet a run with the room the
+aim asks for: 519 CPU minutes against the plan's 240 and the 300 allowed with the corners'
+records, which are not in it (about 570 CPU minutes more at trtol 1); on a 2-core machine it
+would take over four hours. What would bring it back: trtol 7 for the whole converter (a record
+stops there, R16; about 1.5 times less CPU on a segment), a shorter power-on (26 of each
+full-rate segment's 60 conversions are the preset, the CM hold and the fill), and the corners'
+records outside CI as make targets with their results recorded.
