@@ -1,7 +1,8 @@
 ron: on-resistance of the bootstrapped switch over the signal range (review R3)
 * bootsw w = 4 um (the input sampling switch), its driving side a held at levels from 0.44 to
 * 0.76 V (the 0.6 Vpp differential input, CM 0.6 V, each side +-0.16 V), 10 uA pushed from b to a
-* through the closed switch after one off phase that charges the boost cap (20 ns, then on).
+* through the closed switch after one off phase that charges the boost cap (20 ns, then on;
+* the current from 21 ns).
 * Prints ron_ohm at each level and ron_spread_ohm (largest - smallest), the figure R3 bounds at
 * 300 ohm at slow_cold.
 .include ip/drv.sp
@@ -19,12 +20,16 @@ xs2 a2 b2 en enb vdda 0 bootsw w=4u
 xs3 a3 b3 en enb vdda 0 bootsw w=4u
 xs4 a4 b4 en enb vdda 0 bootsw w=4u
 xs5 a5 b5 en enb vdda 0 bootsw w=4u
-* 10 uA into b, and the sampling cap the switch sees (0.3 pF) so that b has a time constant
-i1 0 b1 10u
-i2 0 b2 10u
-i3 0 b3 10u
-i4 0 b4 10u
-i5 0 b5 10u
+* 10 uA into b, and the sampling cap the switch sees (0.3 pF) so that b has a time constant.
+* The current starts 1 ns after the switch closes: a source on b while the switch is open drove
+* b to 5.7 V in the operating point, and the switch then drained its boost cap pulling b down, so
+* the bench read about 0.1 V less boost than a sampling tick does
+* (docs/failures/bootstrap_boost_bcs.md). b rests at a through the open switch's leakage.
+i1 0 b1 pulse(0 10u 21n 100p 100p 1u 2u)
+i2 0 b2 pulse(0 10u 21n 100p 100p 1u 2u)
+i3 0 b3 pulse(0 10u 21n 100p 100p 1u 2u)
+i4 0 b4 pulse(0 10u 21n 100p 100p 1u 2u)
+i5 0 b5 pulse(0 10u 21n 100p 100p 1u 2u)
 c1 b1 0 0.3p
 c2 b2 0 0.3p
 c3 b3 0 0.3p

@@ -35,6 +35,9 @@ slow_cold, fast_hot, 1.14 to 1.26 V, -20 to 85 C), where it fell, and the range.
 SIGNOFF OPEN (every failing row is on signoff/pending), and `signoff run signoff/pair_core.toml`
 SIGNOFF PASS. Every figure in it is from the schematic; the drawn pair is judged extracted only
 by signoff/pair_core.toml (below). The whole-converter records (convert_*) ran at tt only.
+After that run benches/ron.sp was corrected (its current starts after the switch closes,
+docs/failures/bootstrap_boost_bcs.md): switch_spread 26.82 / 41.83 / 18.38 ohm at tt /
+slow_cold / fast_hot in `signoff sim` runs, not in a CI run.
 
 | row | verdict | as printed |
 |---|---|---|

@@ -29,8 +29,11 @@ corners except ota_headroom at two:
   corners, 0.856 mV at slow_cold, is not crossed here.
 - ron (switch_spread, at most 300 ohm): 429.5 ohm at ss_bcs with the one-unit boost cap in an
   earlier run. Mended: the boost cap of ip/bootsw.sp is one 7 x 12 um MIM plate
-  (docs/failures/bootstrap_boost_bcs.md); now 33.70 / 40.36 / 86.48 / 19.93 ohm at ss_cold_hv /
-  ff_hot_lv / ss_bcs / ff_wcs. The case stays as the row switch_spread at the crossings.
+  (docs/failures/bootstrap_boost_bcs.md); then 33.70 / 40.36 / 86.48 / 19.93 ohm at ss_cold_hv /
+  ff_hot_lv / ss_bcs / ff_wcs, and with the bench's current started after the switch closes
+  (benches/ron.sp; ron run again at the four corners after the make crossings run, its logs
+  replaced) 24.66 / 28.02 / 50.92 / 15.70 ohm. The case stays as the row switch_spread at the
+  crossings.
 - ota_margins (ota_headroom, at least 0 mV): met at ss_cold_hv (9.78 mV) and ff_wcs (31.28 mV);
   missed at ff_hot_lv (-18.74 mV) and ss_bcs (-2.20 mV). At ff_hot_lv the PMOS cascodes (xm5,
   xm6, -18.7 mV) and loads (xm8, xm8f, +19.7 and +18.6 mV) together need about 1 mV more than the

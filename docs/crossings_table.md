@@ -33,10 +33,10 @@
 | ota_margins | ff_hot_lv | ota_headroom | missed on the schematic | -18.7418 mV (at least 0) |
 | ota_margins | ss_bcs | ota_headroom | missed on the schematic | -2.19647 mV (at least 0) |
 | ota_margins | ff_wcs | ota_headroom | met on the schematic | 31.2835 mV (at least 0) |
-| ron | ss_cold_hv | switch_spread | met on the schematic | 33.7 ohm (at most 300) |
-| ron | ff_hot_lv | switch_spread | met on the schematic | 40.36 ohm (at most 300) |
-| ron | ss_bcs | switch_spread | met on the schematic | 86.48 ohm (at most 300) |
-| ron | ff_wcs | switch_spread | met on the schematic | 19.93 ohm (at most 300) |
+| ron | ss_cold_hv | switch_spread | met on the schematic | 24.66 ohm (at most 300) |
+| ron | ff_hot_lv | switch_spread | met on the schematic | 28.02 ohm (at most 300) |
+| ron | ss_bcs | switch_spread | met on the schematic | 50.92 ohm (at most 300) |
+| ron | ff_wcs | switch_spread | met on the schematic | 15.7 ohm (at most 300) |
 | decide | ss_cold_hv | decision_time | met on the schematic | 1.22561 ns (at most 12.5) |
 | decide | ss_cold_hv | decision_agree | met on the schematic | 0 cases (at most 0) |
 | decide | ff_hot_lv | decision_time | met on the schematic | 1.34087 ns (at most 12.5) |

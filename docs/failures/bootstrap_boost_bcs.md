@@ -65,3 +65,26 @@ move: noise_lsb 0.10182 before, 0.10204 after; ota_pm_full 91.15 / 91.15 deg, cm
 **Not run:** the whole converter (convert_*, power) and the schematic settle bench with the new
 cap; the other crossings benches. bootsw2 is unchanged (in the ron bench at ss_bcs, outside CI,
 its spread is 95 ohm); the ron bench's start at b = 5.7 V was left as it is.
+
+## The ron bench's start, corrected afterwards
+
+benches/ron.sp pushed its 10 uA into b from time 0, with the switch open: the operating point
+left b at 5.7 V (the open switch's leakage was the only path), and at turn-on the switch pulled b
+down to a from there, draining the boost cap (above). The current now starts at 21 ns, 1 ns after
+the switch closes, and b rests at a through the open switch until then. switch_spread with the
+7 x 12 um plate (`signoff sim ... ron --corner C`, schematic), before / after this change, ohm:
+
+| corner | before | after |
+|---|---|---|
+| tt | 37.65 | 26.82 |
+| slow_cold | 62.44 | 41.83 |
+| fast_hot | 24.93 | 18.38 |
+| ss_cold_hv | 33.70 | 24.66 |
+| ff_hot_lv | 40.36 | 28.02 |
+| ss_bcs | 86.48 | 50.92 |
+| ff_wcs | 19.93 | 15.70 |
+
+The planted fault (the cap a tenth of its size, tests/faults/bootstrap_cap_small.patch) still
+misses the row on a patched copy with the corrected bench: 30,686 / 30,657 / 15,392 ohm at tt /
+slow_cold / fast_hot (signoff sim on the copy; signoff's faults check itself was not run after
+the change). The corrected bench was not in a clean-clone CI run.
