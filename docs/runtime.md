@@ -17,6 +17,7 @@ Each line names the run; none of these is a CI run.
 | the same from a copy at trtol 7 (`set xtrtol=7`) | 4 x about 6 us | 50.3 min, 6,967 CPU s | segment 0 stopped at 5.20387 us ('timestep too small'); a continuous run of the same stimulus stopped at the same time (1,516 CPU s) (docs/failures/vrefp_timestep.md) |
 | settle, one corner, after the half-rate phase change (`signoff sim ... settle --corner C`) | as above | - | ngspice CPU s (full + half deck): 277 + 365 at slow_cold, 278 + 367 at tt, 283 + 367 at fast_hot, with 8 to 20 other ngspice runs on the machine |
 | thresholds at trtol 7, one corner without samples (`--samples 0`) | 25.45 us | under 17 min wall each at fast_hot and slow_cold, with about 12 other runs | finished at both (at trtol 1 it stops at fast_hot at 1.21 us); at tt with its 8 samples, 9 runs, all finished |
+| convert_full at tt as one continuous run (--segments 1, trtol 1, commit 753999d: the full-rate circuit and logic of e6e7c6f, whose changes after it act at half rate or in benches only) | 15.6 us | 2 h 52 min wall, of which about 32 min held stopped (SIGSTOP) to leave the cores to a CI run; 6,320.7 CPU s (105 CPU minutes) | finished: SNDR 49.075 dB, SFDR 57.82 dB. Against the four-segment record of the CI run of e6e7c6f (49.109 dB, SFDR 58.30 dB): 1 code of 128 differs, by 1 LSB, 0.034 dB of SNDR; against the four-segment record of 1beafc2 (old bootstrap cap): no code differs. The segmented record equals the continuous one within the 0.2 dB asked (review R17) |
 
 ## One full-rate segment at tt, before and after each change (review R17)
 
