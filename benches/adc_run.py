@@ -99,9 +99,9 @@ def stopped(log_text):
     return None
 
 
-def run_all(folders, data):
-    """Runs every folder's deck side by side; returns each run's CPU seconds (user + system). Exits
-    non-zero if any run stopped or left no data file named `data`."""
+def run_all(folders, data=None):
+    """Runs every folder's deck (run.sp) side by side; returns each run's CPU seconds (user +
+    system). Exits non-zero if any run stopped, or left no data file named `data` (when given)."""
     runs = []
     for folder in folders:
         env = dict(os.environ, SPICE_USERINIT_DIR=folder)
@@ -117,7 +117,7 @@ def run_all(folders, data):
         log.close()
         text = open(os.path.join(folder, "run.log"), errors="replace").read()
         why = stopped(text)
-        if process.returncode != 0 or why or not os.path.exists(os.path.join(folder, data)):
+        if process.returncode != 0 or why or (data and not os.path.exists(os.path.join(folder, data))):
             failed.append(f"{folder}: exit {process.returncode}, {why or 'no data file'}")
         cpu.append(usage.ru_utime + usage.ru_stime)
     if failed:

@@ -15,7 +15,6 @@ no figure is printed at all.
 import math
 import os
 import re
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -65,13 +64,6 @@ def combine(full, half):
             "cm_diff_mv": max(full["cm_diff_mv"], half["cm_diff_mv"])}
 
 
-def check_log(log_text, returncode, label):
-    """Exits non-zero for a run that ngspice stopped or that exited non-zero."""
-    why = adc_run.stopped(log_text)
-    if returncode != 0 or why:
-        raise SystemExit(f"settle_run: {label} failed: exit {returncode}, {why or 'no reason printed'}")
-
-
 def prepare(folder, text):
     """Writes a run's deck and its .spiceinit (one thread, the kit's OSDI models, the project's
     root on the source path for the decks' .include lines)."""
@@ -88,36 +80,21 @@ def prepare(folder, text):
 
 def main():
     out, header, netlist, _ = adc_run.env_paths()
-    runs = {}
+    folders = {}
     for mode, deck in DECKS.items():
-        folder = os.path.join(out, mode)
+        folders[mode] = os.path.join(out, mode)
         with open(os.path.join(adc_run.ROOT, deck)) as f:
-            prepare(folder, compose(f.read(), header, netlist))
-        log = open(os.path.join(folder, "run.log"), "w")
-        env = dict(os.environ, SPICE_USERINIT_DIR=folder)
-        runs[mode] = (folder, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, env=env,
-                                                    stdout=log, stderr=subprocess.STDOUT))
+            prepare(folders[mode], compose(f.read(), header, netlist))
+    # side by side, one thread each; a run that stops or exits non-zero fails the bench here
+    cpu = adc_run.run_all(list(folders.values()))
     found = {}
-    failed = []
-    for mode, (folder, log, process) in runs.items():
-        # wait4 gives the run's own CPU time (this ngspice prints none in batch mode)
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-        log.close()
+    for (mode, folder), seconds in zip(folders.items(), cpu):
         text = open(os.path.join(folder, "run.log"), errors="replace").read()
         for line in text.splitlines():
             if line.startswith(("full ", "half ", "settle_")):
                 print(line)
-        print(f"settle_{mode}: ngspice CPU seconds {usage.ru_utime + usage.ru_stime:.0f}")
-        try:
-            check_log(text, process.returncode, f"settle_{mode}")
-            found[mode] = figures(text, FIGURES[mode], f"settle_{mode}")
-        except SystemExit as e:
-            failed.append(str(e))
-    if failed:
-        for line in failed:
-            print(line, file=sys.stderr)
-        sys.exit(1)
+        print(f"settle_{mode}: ngspice CPU seconds {seconds:.0f}")
+        found[mode] = figures(text, FIGURES[mode], f"settle_{mode}")
     for name, value in combine(found["full"], found["half"]).items():
         print(f"{name} = {value:.4g}")
 

@@ -70,3 +70,19 @@ def test_deck_writes_seventeen_digits_before_wrdata():
     lines = [ln.strip() for ln in text.splitlines()]
     assert "set numdgt=16" in lines
     assert lines.index("set numdgt=16") < next(i for i, ln in enumerate(lines) if ln.startswith("wrdata"))
+
+
+def test_run_all_fails_on_a_run_that_exits_with_an_error(tmp_path):
+    # no data file asked for (as the settle decks): a deck ngspice cannot run still fails
+    f = tmp_path / "err"
+    f.mkdir()
+    (f / "run.sp").write_text(RC_DECK.replace("c1 b 0 1n", "c1 b 0 1n\nx9 b 0 nosuchcell"))
+    with pytest.raises(SystemExit):
+        adc_run.run_all([str(f)])
+
+
+def test_run_all_without_a_data_file_passes_a_finished_run(tmp_path):
+    f = tmp_path / "ok"
+    f.mkdir()
+    (f / "run.sp").write_text(RC_DECK)
+    assert len(adc_run.run_all([str(f)])) == 1

@@ -56,15 +56,6 @@ def test_a_figure_printed_twice_fails():
         settle_run.figures(HALF_LOG + "err_half_mv = 0.1\n", settle_run.FIGURES["half"], "half")
 
 
-def test_a_stopped_run_fails():
-    log = "doAnalyses: TRAN:  Timestep too small; time = 1.21e-06\ntran simulation(s) aborted\n"
-    with pytest.raises(SystemExit):
-        settle_run.check_log(log, 0, "half")
-    with pytest.raises(SystemExit):
-        settle_run.check_log(HALF_LOG, 1, "half")
-    settle_run.check_log(HALF_LOG, 0, "half")
-
-
 def test_header_and_netlist_follow_the_title():
     text = settle_run.compose("settle_x: title\n.param a=1\n.end\n", "/h/head.spice", "/n/cells.spice")
     assert text.splitlines() == ["settle_x: title", ".include /h/head.spice", ".include /n/cells.spice",
