@@ -27,7 +27,8 @@ estimated wire loads) unless named, and each names its run. Limits are the speci
 model, the logic's flow and the datasheet are not built yet (signoff/pending).
 Every transient deck runs with one integration setting and trtol 1, the one simulator aid
 (PSP through OSDI has no voltage limiting; docs/failures/vrefp_timestep.md), except
-benches/thresholds.sp, which runs at ngspice's default trtol 7: at trtol 1 it stops at fast_hot.
+benches/thresholds.sp, which runs at ngspice's default trtol 7: at trtol 1 it stops at fast_hot. Two settings
+are an open problem, not a cure (signoff/pending, two_settings; R16).
 
 The table is what `signoff run signoff/ossrac.toml` printed for each row in the clean-clone CI
 run of commit e6e7c6f (docs/runtime.md): the worst value over the corners the row holds (tt,
@@ -37,7 +38,7 @@ SIGNOFF PASS. Every figure in it is from the schematic; the drawn pair is judged
 by signoff/pair_core.toml (below). The whole-converter records (convert_*) ran at tt only.
 After that run benches/ron.sp was corrected (its current starts after the switch closes,
 docs/failures/bootstrap_boost_bcs.md): switch_spread 26.82 / 41.83 / 18.38 ohm at tt /
-slow_cold / fast_hot in `signoff sim` runs, not in a CI run.
+slow_cold / fast_hot in `signoff sim` runs on the schematic, not in a CI run.
 
 | row | verdict | as printed |
 |---|---|---|
