@@ -112,6 +112,24 @@ xxop tpo x_o sgon vssa sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8
 xxon tno x_o sgop vssa sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 * OTA_o reset: outputs shorted while its feedback is open [R1]
 xrsto eop eon rst_o rst_ob vdda vssa bootsw w=2u
+* Input hold (half rate): in the gap tick before phase 3 x_o and x_e are both open and OTA_o's
+* inputs floated; their CM fell at x_o's turn-off and ran OTA_o's output CM up to 0.85 V, which
+* phase 3 then had to pull back (docs/failures/settle_states.md, causes 2 and 4). Two NMOS in
+* series a side hold them at vcmi while x_ob and rst_o are both high: only the gap tick (x_ob is
+* low all through full rate, so the hold never closes there). The x_ob device faces the summing
+* node: at full rate its gate stays low and the switching rst_o gate reaches only the inner node;
+* at half rate rst_o falls at amp1's start with the x_ob device open. At the gap tick's end
+* rst_o falls on the edge where x_e rises (same driver): both are NMOS gates over vcmi (0.32 to
+* 0.43 V), the lines cross near 0.75 V, and rst_o is under 0.9 V 9 to 23 ps before x_e is over it
+* (fast_hot, slow_cold); at the tick's start and at x_o's closing, rst_o rises 21 to 101 ps after
+* x_o or x_ob fell (docs/failures/settle_states.md, cause 4).
+* w = 1 um each: from xsa's 0.81 kOhm at 6 um (slow_cold), about 5 kOhm a device, 10 kOhm in
+* series; with about 0.15 pF on sgo (input pair's gates and wire) about 1.5 ns against the 12.5 ns
+* tick. The device off at full rate adds about 1 fF of junction and overlap to the summing node.
+xhnx sgon x_ob hn vssa sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xhnr hn rst_o vcmi vssa sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xhpx sgop x_ob hp vssa sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xhpr hp rst_o vcmi vssa sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
 * ---------------- even stage (samples OTA_o's output, amplifies on OTA_e or, in phase 3, OTA_o)
 xcsep1 tpe bsep cap_cmim w=7.0e-6 l=7.0e-6

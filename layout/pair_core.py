@@ -14,11 +14,11 @@ vertical runs between channels; Metal5 the capacitors' bottom plates; TopMetal1 
 
 Floorplan: one Metal3 channel across the block, one track a net of the top cell (nets with two ends
 or more, and every port, labelled on its track). Above it: the odd array, its top-plate switches
-(sa_o, x_o), OTA_o, the x_e/sa_e switches, OTA_e and the even array, mirrored about the axis
-between the OTAs; the arrays' summing-node buses face the OTAs; the vcmi decaps beyond the even
-array. Below it: the switch row (sampling, DAC, amplify, reset, phase 3, br, and xvbh in br's
-well), both CMFBs near their OTAs. The room for the
-quarter-rate switch pair is kept above the odd top-plate switches, between the odd array and OTA_o.
+(sa_o, x_o; OTA_o's input hold at both ends), OTA_o, the x_e/sa_e switches, OTA_e and the even
+array, mirrored about the axis between the OTAs; the arrays' summing-node buses face the OTAs;
+the vcmi decaps beyond the even array. Below it: the switch row (sampling, DAC, amplify, reset,
+phase 3, br, and xvbh in br's well), both CMFBs near their OTAs. The room for the quarter-rate
+switch pair is kept above the odd top-plate switches, between the odd array and OTA_o.
 Each block's ports reach their tracks by straight Metal4 runs; the summing-node tracks lie at the
 channel's top between vssa shield tracks, and their runs keep QUIET_SPACE from others. Every block is a cell drawn here; LVS sees the flattened cell.
 """
@@ -171,9 +171,11 @@ BOOT_PITCH = 9.8   # one cap unit wide and the NMOS row's seven devices; bootsw2
 
 def nmos_strips(cv, m, nets, channel):
     """An NMOS's source/drain strips: vssa down on Metal2 to the substrate tie at y = 0.5, every
-    other net up to its track in `channel`."""
+    other net up to its track in `channel`; a strip of net None stays (the caller joins it)."""
     for k, net in enumerate(nets):
         xk = m.strip_x(k)
+        if net is None:
+            continue
         if net == "vssa":
             cv.via(1, xk, m.sd_y())
             cv.run(2, "vssa", xk, 0.5, m.sd_y())
@@ -492,7 +494,7 @@ def row_cell(ly, name, ndevs, pdevs=(), well="vdda", nets_n=(), nets_mid=(), net
     cv.clashes()
     ports = {**{n: ngc.y[n] for n in nets_n}, **{n: mid.y[n] for n in nets_mid}, **ports_p, "vssa": 0.5}
     return {"cell": cv.cell, "width": width, "height": top, "ports": ports, "canvas": cv,
-            "channels": [ngc, mid] + ([pgc] if pdevs else []),
+            "channels": [ngc, mid] + ([pgc] if pdevs else []), "nmos": nmos,
             "ports_m1": ({well: tap_y + 0.25} if pdevs else {})}
 
 
@@ -514,24 +516,49 @@ def _fw(ng, l):
     return ng * (l + 0.38) + 0.30
 
 
-def topsw_cell(ly, name, dev_sa_p, dev_sa_n, dev_x_p, dev_x_n):
+def topsw_cell(ly, name, dev_sa_p, dev_sa_n, dev_x_p, dev_x_n, hold=None):
     """A stage's top-plate switches (pair_core: xsa*, xx*): the advanced top-plate sampling switches
     to vcmi (gate sa) and the switches to OTA_o's inputs (gate x); tp goes to sgn, tn to sgp.
-    Plain NMOS. Tracks: tp, sgn, vcmi, sgp, tn (vcmi between the two sides)."""
-    w_sa, l_sa = size("pair_core", dev_sa_p, "w"), size("pair_core", dev_sa_p, "l")
-    w_x, l_x = size("pair_core", dev_x_p, "w"), size("pair_core", dev_x_p, "l")
-    assert (w_sa, w_x) == (size("pair_core", dev_sa_n, "w"), size("pair_core", dev_x_n, "w"))
+    Plain NMOS. Tracks: tp, sgn, vcmi, sgp, tn (vcmi between the two sides).
+    hold (odd stage): OTA_o's input hold, (sgn side x_ob device, its rst_o device, sgp side x_ob
+    device, its rst_o device), two NMOS in series a side from sgn / sgp to vcmi, gates xb and rst:
+    one pair at each end of the row, mirrored about the row's centre, the x_ob device beside the
+    x switch (on the summing node's strip side) and the inner node a Metal1 bar between the two
+    devices (no track)."""
+    P = "pair_core"
+    w_sa, l_sa = size(P, dev_sa_p, "w"), size(P, dev_sa_p, "l")
+    w_x, l_x = size(P, dev_x_p, "w"), size(P, dev_x_p, "l")
+    assert (w_sa, w_x) == (size(P, dev_sa_n, "w"), size(P, dev_x_n, "w"))
     ng_x, ng_sa = _ng(w_x, 2.0), _ng(w_sa, 2.0)
+    row = [("xxp", w_x, l_x, ng_x, "sgn", "tp", "x"), ("xsap", w_sa, l_sa, ng_sa, "vcmi", "tp", "sa"),
+           ("xsan", w_sa, l_sa, ng_sa, "vcmi", "tn", "sa"), ("xxn", w_x, l_x, ng_x, "sgp", "tn", "x")]
+    if hold:
+        hnx, hnr, hpx, hpr = hold
+        for dx, dr, sg in ((hnx, hnr, "sgon"), (hpx, hpr, "sgop")):
+            (a, g, b, _), (c, h, e, _) = (NET[P]["devices"][d][0] for d in (dx, dr))
+            assert (a, b) == (sg, c) and e == "vcmi" and (g, h) == ("x_ob", "rst_o"), (dx, dr)
+        hw = {d: (size(P, d, "w"), size(P, d, "l")) for d in hold}
+        assert hw[hnx] == hw[hpx] and hw[hnr] == hw[hpr], hw
+        # (name, w, l, ng, strip nets, gate); None: the inner node
+        left = [("hnr",) + hw[hnr] + (1, "vcmi", None, "rst"), ("hnx",) + hw[hnx] + (1, None, "sgn", "xb")]
+        right = [("hpx",) + hw[hpx] + (1, "sgp", None, "xb"), ("hpr",) + hw[hpr] + (1, None, "vcmi", "rst")]
+        row = left + row + right
     devs, x = [], 1.0
-    for dname, w, l, ng, s, d, g in (("xxp", w_x, l_x, ng_x, "sgn", "tp", "x"),
-                                     ("xsap", w_sa, l_sa, ng_sa, "vcmi", "tp", "sa"),
-                                     ("xsan", w_sa, l_sa, ng_sa, "vcmi", "tn", "sa"),
-                                     ("xxn", w_x, l_x, ng_x, "sgp", "tn", "x")):
+    for i, (dname, w, l, ng, s, d, g) in enumerate(row):
         devs.append((dname, w, l, ng, x, _strips(ng, s, d), g))
-        x += _fw(ng, l) + 0.8
-    # wide enough for the runs of the four summing-node ports 1.5 um clear of the others
-    return row_cell(ly, name, devs, nets_n=["sa", "x"], nets_mid=["tp", "sgn", "vcmi", "sgp", "tn"],
-                    width=max(x + 0.6, 16.0))
+        inner = hold and i + 1 < len(row) and None in (d, s) and None in row[i + 1][4:6]
+        x += _fw(ng, l) + (0.6 if inner else 0.8)
+    # wide enough for the runs of the four summing-node ports 1.5 um clear of the others; with the
+    # hold, the same margin (1 um) at both ends
+    width = max(x - 0.8 + 1.0, 16.0) if hold else max(x + 0.6, 16.0)
+    c = row_cell(ly, name, devs, nets_n=["sa", "x"] + (["xb", "rst"] if hold else []),
+                 nets_mid=["tp", "sgn", "vcmi", "sgp", "tn"], width=width)
+    if hold:
+        cv, m = c["canvas"], c["nmos"]
+        for a, b in (("hnr", "hnx"), ("hpx", "hpr")):
+            y = (m[a].y0 + m[a].y1) / 2
+            cv.rect("M1", m[a].strips[-1][0], y - 0.1, m[b].strips[0][1], y + 0.1)
+    return c
 
 
 def dac_cell(ly, name, stage):
@@ -926,6 +953,7 @@ GAP = 1.6          # between blocks in a row (well spacing, with room)
 QUIET = ("tpo", "tno", "tpe", "tne", "sgop", "sgon")
 QUIET_SPACE = 1.5
 MARGIN = 5.0       # left of the first block: the vssa spine and the port labels
+HOLD = ("xhnx", "xhnr", "xhpx", "xhpr")   # OTA_o's input hold, drawn in topsw_o
 
 
 def boot_block(ly, inst, cache):
@@ -968,11 +996,17 @@ def build(ly):
                    "slb": nodes_of(f"xdn{s}_h")[1], "sh": nodes_of(f"xdn{s}_l")[1],
                    "vrefp": "vrefp", "vrefn": "vrefn", "vssa": "vssa"})
     topsw = {}
+    # OTA_o's input hold (xhnx, xhnr, xhpx, xhpr: half rate, the gap tick) in the odd stage's cell
+    hold = tuple(d for d in HOLD if d in NET[P]["devices"])
+    assert hold in ((), HOLD), hold
     for s in ("o", "e"):
-        c = row_block(topsw_cell(ly, f"topsw_{s}", f"xsa{s}p", f"xsa{s}n", f"xx{s}p", f"xx{s}n"))
+        h = hold if s == "o" else ()
+        c = row_block(topsw_cell(ly, f"topsw_{s}", f"xsa{s}p", f"xsa{s}n", f"xx{s}p", f"xx{s}n", h))
         xp, xn, sap = nodes_of(f"xx{s}p"), nodes_of(f"xx{s}n"), nodes_of(f"xsa{s}p")
         topsw[s] = (f"topsw_{s}", c, {"tp": xp[0], "x": xp[1], "sgn": xp[2], "tn": xn[0],
                                       "sgp": xn[2], "sa": sap[1], "vcmi": sap[2], "vssa": "vssa"})
+        if h:
+            topsw[s][2].update(xb=nodes_of(h[0])[1], rst=nodes_of(h[1])[1])
     # br's tgates, and xvbh (OTA_e's vbcm held at OTA_o's in power-down) in their well
     vbh = nodes_of("xvbh")
     assert NET[P]["devices"]["xvbh"][1] == "sg13_lv_pmos" and vbh[3] == "vdda"
@@ -1109,7 +1143,7 @@ def check_drawn(boots, dcv):
     they are named, and LVS refuses the schematic while it holds them."""
     P = "pair_core"
     drawn = set(b for b in boots if b in NET[P]["devices"]) | set(dcv)
-    drawn |= {"xota_o", "xota_e", "xcmfb_o", "xcmfb_e", "xbrp", "xbrn", "xvbh"}
+    drawn |= {"xota_o", "xota_e", "xcmfb_o", "xcmfb_e", "xbrp", "xbrn", "xvbh"} | set(HOLD)
     for s in ("o", "e"):
         drawn |= {f"xdp{s}_h", f"xdp{s}_l", f"xdn{s}_h", f"xdn{s}_l",
                   f"xsa{s}p", f"xsa{s}n", f"xx{s}p", f"xx{s}n"}

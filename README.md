@@ -92,8 +92,12 @@ What is open, and why, is signoff/pending (CI prints it). Run times are in docs/
 The drawn pair (docs/pair_core_layout.png, `make layout`, 374 x 144 um) passed DRC, LVS and
 settle_full on the extracted pair in the same CI run (signoff/pair_core.toml, SIGNOFF PASS:
 0.2734 mV at slow_cold, from 0.084 to 0.2734 mV over the three corners; limit 1 mV); CI runs it
-beside signoff/ossrac.toml. The half-rate input hold in OTA_o (signoff/pending, input_hold) is not
-drawn yet.
+beside signoff/ossrac.toml. Since that run OTA_o's half-rate input hold (four NMOS holding its
+inputs at vcmi in the gap tick before phase 3, docs/failures/settle_states.md, cause 4) is in
+pair_core and drawn (still 374 x 144 um): in `signoff run signoff/pair_core.toml` with it, SIGNOFF
+PASS (settle_full extracted 0.2739 mV at slow_cold, from 0.0947 to 0.2739 mV), and on the
+schematic settle_half 0.619 / 0.0973 / 0.177 mV at slow_cold / tt / fast_hot in `signoff sim`
+runs (the table's run: 0.856 / 0.1582 / 0.0798 mV); not in a CI run.
 
 The full-rate spectrum below is from the convert_full record of the CI run of e6e7c6f (SNDR
 49.109 dB, SFDR 58.302 dB at tt, schematic, four segments at trtol 1), written by

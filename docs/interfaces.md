@@ -74,7 +74,7 @@ Per pair k = 1, 2, 3 (in the logic's output vector in this order, 18 lines a pai
 | cm_e | OTA_e's CMFB share phase, [2,8) at full rate, a tick clear of rf_e; low at half rate |
 | rf_e | OTA_e's CMFB refresh: rst_e at full rate, held high at half rate, so the refresh keeps running while OTA_e is off |
 | st_e | even sub-ADC strobe |
-| x_o | odd top plates to OTA_o input: closed at full rate; at half rate open from the gap tick before phase 3 to a tick after it, so it opens a tick before x_e closes and closes a tick after x_e opens [R8] |
+| x_o | odd top plates to OTA_o input: closed at full rate; at half rate open from the gap tick before phase 3 to a tick after it, so it opens a tick before x_e closes and closes a tick after x_e opens [R8]; its complement x_ob and rst_o, both high only in that gap tick, close OTA_o's input hold to vcmi (pair_core) |
 | x_e | even summing node to OTA_o input: closed in phase 3 at half rate |
 | f_e | Cf_e bottom to OTA_o output: closed in phase 3 at half rate [R2] |
 | br | OTA_o output to the pair output node: closed at half rate |

@@ -80,7 +80,7 @@ cm_diff_mv is now the half-rate pair output's CM at the end of phase 3 (cause 2)
 stage 2's comparators read (OTA_o at the end of amp1) differs by at most 4.7 / 1.0 / 5.5 mV at
 full rate and 3.9 / 4.4 / 8.9 mV at half rate (tt / slow_cold / fast_hot).
 
-## Cause 2 (circuit; its cure, an input hold in pair_core, waits for the layout: cause 4): the half-rate pair output's CM settles slowly in phase 3
+## Cause 2 (circuit; an input hold in pair_core, now drawn, reduces it: cause 4): the half-rate pair output's CM settles slowly in phase 3
 With equal states the pair output's CM at the end of phase 3 (half rate) is still 12 to 19 mV
 below its settled value at tt (cm_diff_mv 19.07 / 7.65 / 22.01 mV at tt / slow_cold / fast_hot). In the
 gap tick before phase 3 (tick 11: OTA_o reset, x_o open, x_e not yet closed) OTA_o's inputs float,
@@ -144,13 +144,64 @@ start (rtl/ossrac_ctrl.sv; benches/phases.inc's next-pair lines follow: [11,16),
 Pair 1 keeps its slot. The logic bench is met with it (`signoff sim signoff/ossrac.toml logic
 --corner tt`: 0 failures, 0 unknown outputs).
 
-Tried and not taken in yet: OTA_o's inputs held at vcmi in the gap tick by two 1 um NMOS in series
-a side in pair_core (gates x_ob and rst_o, four devices). With the phase change it gave 0.6054 mV
-at slow_cold (against 0.856 mV without it), 0.0970 at tt and 0.1581 at fast_hot (`signoff sim`,
-schematic, on a tree with both changes), and cm_diff_mv 3.88 / 9.51 / 12.27 mV. The drawn pair
-(layout/pair_core.py) does not draw the four devices yet, and the extracted pair and the whole
-converter were not run with them, so they wait for the layout. With ideal switches in their
-place (outside the repository) 0.570 mV.
+Input hold, now in pair_core and drawn. First tried on the schematic alone: OTA_o's inputs held
+at vcmi in the gap tick by two 1 um NMOS in series a side (gates x_ob and rst_o, four devices);
+with the phase change it gave 0.6054 mV at slow_cold (against 0.856 mV without it), 0.0970 at tt
+and 0.1581 at fast_hot (`signoff sim`, schematic), cm_diff_mv 3.88 / 9.51 / 12.27 mV; with ideal
+switches in their place (outside the repository) 0.570 mV. It was left out because the drawn
+pair did not draw it, and that change was not kept; it is made again from this description:
+- ip/pair_core.sp: xhnx, xhnr (sgon) and xhpx, xhpr (sgop), 1 um / 0.13 um NMOS, the x_ob device
+  on the summing node and the rst_o device on vcmi. x_ob and rst_o are both high only in the gap
+  tick (half rate: x_ob [11,17), rst_o [1,7) and [11,12) for pair 1; pairs 2 and 3 alike in their
+  slots); x_ob is low all through full rate, so there the summing node sees only the x_ob
+  device's junction and overlap, and rst_o's edges reach the inner node only. At half rate
+  rst_o also falls at amp1's start, with the x_ob device open. The edges shared with the hold's
+  turn-off: rst_o falls where x_e rises (start of phase 3); x_ob falls where rst_o rises (x_o
+  closes, start of sampling, sa_o closing the top plates to vcmi anyway). The logic gives no
+  tick between rst_o's fall and x_e's rise (both the gap tick's end edge, same driver), so the
+  break is by the gates' levels only: both are NMOS over vcmi. Measured (pair 1's lines from
+  benches/phases.inc through stage_pair's drivers, a 780 ns run from power-on, decks outside the
+  repository, 159 and 166 CPU s): the two lines cross near 0.75 V (x_e through 0.6 V 18.4 /
+  15.3 ps before rst_o, at slow_cold / fast_hot), and rst_o is under 0.9 V 22.5 / 9.2 ps before
+  x_e is over it (vcmi 0.433 / 0.321 V), so near the crossing both devices are at most weakly
+  on, for tens of ps, with the summing nodes at vcmi on both sides. At the gap tick's start
+  rst_o rises through 0.9 V 42 / 20.7 ps after x_o fell through it (x_o opens first), and at
+  x_o's closing 101 / 57 ps after x_ob fell. The settle runs hold the hold's effect, overlap
+  included. A tick of non-overlap would take a line of its own from the logic; not done.
+  In the power-on preset (rst_o held high, no valid codes) the hold also closes in x_o's other
+  open ticks at half rate, phase 3 included; not run.
+- layout/pair_core.py: in topsw_o (the odd stage's top-plate switches) one pair at each end of
+  the row, mirrored about the row's centre, the x_ob device next to the x switch, the inner node
+  a Metal1 bar between the two devices; two more gate tracks (xb, rst) in the cell. x_ob joins
+  only that cell and is labelled there (its channel stub track is gone); rst_o has one more run
+  down to its channel track.
+
+Results (this tree, schematic, `signoff sim signoff/ossrac.toml settle --corner C`, run
+folders outside the repository; before: the table below, the phase change alone):
+| corner | err_half_mv before / with the hold | err_full_mv (stage 2) before / with | cm_diff_mv before / with | ngspice CPU s (full + half) |
+|---|---|---|---|---|
+| slow_cold | 0.856 / 0.619 | 0.0117 (0.0118) / 0.0101 (0.0183) | 9.734 / 3.999 | 246 + 325 |
+| tt | 0.1582 / 0.0973 | 0.0215 (0.0311) / 0.0218 (0.0236) | 17.28 / 9.564 | 236 + 322 |
+| fast_hot | 0.0798 / 0.177 | 0.0171 (0.0335) / 0.0196 (0.0329) | 17.62 / 12.42 | 292 + 369 |
+slow_cold's amp2 errors (conversions 0 to 5): 0.11 0.30 0.58 0.56 0.29 0.62 mV. 0.619 against
+the 0.6054 of the first try: not the devices' order: with the gates swapped (rst_o device on the
+summing node, x_ob device on vcmi; the composed half-rate deck run alone outside the repository,
+one ngspice each, 363 and 357 CPU s) 0.624 mV at slow_cold and 0.186 mV at fast_hot, against 0.619
+and 0.177 as drawn. What else differed in the first try's tree is not known (its diff is lost).
+fast_hot is worse with the hold (0.0798 to 0.177 mV, the first try 0.1581; the conversions near
+full scale and at +-74 mV) while met with room; not traced.
+
+The drawn pair (`make layout`, 373.5 x 143.6 um, was 373.5 x 144.1: the x_ob stub track left
+the channel), `signoff run signoff/pair_core.toml`: SIGNOFF PASS; DRC no violation; LVS 391
+devices and 56 ports match (387 before; 408 devices a side before merging, 404 before); the planted fault
+layout_pattern_typo caught by LVS; settle_full on the extracted pair 0.208 / 0.2739 / 0.0947 mV
+at tt / slow_cold / fast_hot (the CI run of e6e7c6f: 0.2734 mV at slow_cold, from 0.084); 8 min
+wall. Extracted (Magic, capacitance only) against the same extraction of the last commit's
+layout: sgop 45.46 to 46.34 fF, sgon 46.55 to 47.32 fF (sgon-sgop 1.37 to 1.41 fF), tpo and tno
++0.5 fF, rst_o 28.4 to 41.7 fF, x_ob 0.3 to 8.5 fF.
+Not run with the hold: the extracted pair at half rate (signoff/pair_core.toml judges
+settle_full only), stab and noise (their switch copies have no hold; it is open in both of their
+modes but the gap tick), convert_half, power, other corners than these.
 
 br's width, with both parts (slow_cold, half-rate deck only, copies outside the repository):
 wn 8 um / wp 16 um gave 0.284 mV (0.11 0.28 0.19 0.09 0.15 0.10), wn 16 / wp 32 um 2.390 mV
