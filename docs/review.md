@@ -9,7 +9,7 @@ run that was not made says so.
 |---|---|---|---|---|
 | R1 | half rate: OTA_o without feedback for a tick between amp1 and amp2 drives its output to a rail | rst_o shorts OTA_o's outputs in the gap tick (rtl/ossrac_ctrl.sv); x_o takes the odd caps off the summing node in phase 3; a_o never overlaps a_e or x_e (checked by the logic bench) | `signoff sim signoff/ossrac.toml settle --corner tt`: OTA_o output 1 ns into amp2, for +0.32, -0.32, +0.20, -0.04 V inputs | settle's real-time run at tt finished (trapezoidal method) before ngspice stopped in the stretched run: OTA_o's output 1 ns into amp2 was 0.236, -0.017, -0.069 and 0.001 V for the four inputs, moving from reset towards its targets (0.32, -0.32, 0.16, -0.16 V), never at a rail; amp2 ended at 0.3179, -0.3177, 0.1576 and -0.1596 V. Not yet shown at the other corners: settle stops there (signoff/pending) |
 | R2 | phase 3: feedback taken behind br loses phase margin | f_e closes Cf_e at OTA_o's own output; br (and af_e, open at half rate) lie outside the loop; x_e about 300 ohm | stab, phase-3 configuration through x_e and f_e, at tt, slow_cold and fast_hot | ota_pm_ph3 112.4 deg at tt (stab, tt); ota_pm_half 78.6 deg at slow_cold and 98.7 deg at fast_hot (the worse of amp1 and phase 3). The stab deck models x_e, f_e and br as wide transmission gates, since a bootstrapped switch has no DC operating point for .ac (docs/failures/bootsw_small_signal.md): the bootstrapped f_e is not what the AC run holds, an open item in signoff/pending |
-| R3 | slow_cold: mid-rail transmission gates barely conduct; the input sample lags with the signal (HD3) | bootsw (ip/bootsw.sp) for the input sampling and each switch near 0.6 V that opens every conversion; switches at vcmi are NMOS; br is a wide transmission gate (it is held closed for the whole half-rate mode, where a bootstrapped switch cannot recharge: docs/failures/bootsw_held_on.md) | ron: on-resistance of the 4 um input switch over 0.44 to 0.76 V | with the boost cap one 7 x 12 um MIM plate (docs/failures/bootstrap_boost_bcs.md) and the bench's current started after the switch closes: spread 26.82 ohm at tt, 41.83 ohm at slow_cold, 18.38 ohm at fast_hot, and 15.7 to 50.9 ohm at the four crossing corners (limit 300; `signoff sim ... ron`, not yet in a CI run; with one 7 x 7 um unit and the old bench start it was 429.5 ohm at ss, -20 C, bcs caps). The whole converter at tt (convert_full, transistors) gave SFDR 58.96 dB. The sampling-network bench giving tau(v), and br at slow_cold, are not built yet (signoff/pending) |
+| R3 | slow_cold: mid-rail transmission gates barely conduct; the input sample lags with the signal (HD3) | bootsw (ip/bootsw.sp) for the input sampling and each switch near 0.6 V that opens every conversion; switches at vcmi are NMOS; br is a wide transmission gate (it is held closed for the whole half-rate mode, where a bootstrapped switch cannot recharge: docs/failures/bootsw_held_on.md) | ron: on-resistance of the 4 um input switch over 0.44 to 0.76 V | with the boost cap one 7 x 12 um MIM plate (docs/failures/bootstrap_boost_bcs.md) and the bench's current started after the switch closes: spread 26.82 ohm at tt, 41.83 ohm at slow_cold, 18.38 ohm at fast_hot, and 15.7 to 50.9 ohm at the four crossing corners (limit 300; `signoff sim ... ron`, not yet in a CI run; with one 7 x 7 um unit and the old bench start it was 429.5 ohm at ss, -20 C, bcs caps). The whole converter at tt (convert_full, transistors) gave SFDR 58.96 dB. The sampling-network bench giving tau(v) is not built yet (signoff/pending). br at slow_cold: convert_half at slow_cold (schematic with the input hold, commit d59e47d, trtol 1, four segments run outside signoff's corner choice, benches/convert_seg.py --corners slow_cold) gave SNDR 47.170 dB, SFDR 54.44 dB (limit 45), so the held-closed tgate carries the half-rate pair output there; not a CI run |
 | R4 | telescopic headroom: tail at 0 V at slow_cold; NMOS cascode out of saturation at the swing floor at fast_hot | pseudo-differential NMOS input (no tail), vcmi from a replica of the input device, regulated NMOS cascodes (ip/ota_tel.sp) | ota_margins: smallest Vds - Vdsat with outputs at +-0.16 V | 43.4 mV at tt, 11.8 mV at slow_cold, -90.5 mV at fast_hot (missed: open in signoff/pending) |
 | R5 | model: finite gain divided only the v_in term | waits for the model | model known-answer test | not built yet (the model is listed in signoff/pending) |
 | R6 | wake-up and power-on: CMFB state lost, valid rises while codes are wrong | OTA power-down cuts current with series devices and holds cmc at vbcm; the even CMFB keeps refreshing at half rate (rf_e); valid is held low for PON_CONV + 3 conversions after reset and WAKE_CONV after a wake (parameters of rtl/ossrac_ctrl.sv) | power-on: every convert segment starts from every node at 0 V and reads codes from valid's first rise; mode change: the power run switches full to half rate | the power run at tt (power bench) ran from power-on through the change to half rate: 1.076 mW at full rate, 0.519 mW at half rate, ratio 0.483; codes were not checked there. The half-to-full run and codes checked from the first valid conversion are open (mode_change_bench in signoff/pending) |

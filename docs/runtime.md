@@ -18,6 +18,7 @@ Each line names the run; none of these is a CI run.
 | settle, one corner, after the half-rate phase change (`signoff sim ... settle --corner C`) | as above | - | ngspice CPU s (full + half deck): 277 + 365 at slow_cold, 278 + 367 at tt, 283 + 367 at fast_hot, with 8 to 20 other ngspice runs on the machine |
 | thresholds at trtol 7, one corner without samples (`--samples 0`) | 25.45 us | under 17 min wall each at fast_hot and slow_cold, with about 12 other runs | finished at both (at trtol 1 it stops at fast_hot at 1.21 us); at tt with its 8 samples, 9 runs, all finished |
 | convert_full at tt as one continuous run (--segments 1, trtol 1, commit 753999d: the full-rate circuit and logic of e6e7c6f, whose changes after it act at half rate or in benches only) | 15.6 us | 2 h 52 min wall, of which about 32 min held stopped (SIGSTOP) to leave the cores to a CI run; 6,320.7 CPU s (105 CPU minutes) | finished: SNDR 49.075 dB, SFDR 57.82 dB. Against the four-segment record of the CI run of e6e7c6f (49.109 dB, SFDR 58.30 dB): 1 code of 128 differs, by 1 LSB, 0.034 dB of SNDR; against the four-segment record of 1beafc2 (old bootstrap cap): no code differs. The segmented record equals the continuous one within the 0.2 dB asked (review R17) |
+| convert_half at slow_cold, commit d59e47d (schematic, input hold), `python3 benches/convert_seg.py --mode half --count 64 --bin 29 --segments 4 --corners slow_cold` with signoff's slow_cold header and netlist (signoff's configuration runs the records at tt only) | 4 x 5.5 us | 34.1 min for the bench, 7,450 CPU s (ngspice 1,844 to 1,888 s a segment), with 4 to 10 other ngspice runs on the 8 cores | finished: SNDR 47.170 dB, SFDR 54.44 dB, codes 7 to 248 |
 
 ## One full-rate segment at tt, before and after each change (review R17)
 
@@ -43,6 +44,35 @@ it needs a second record of about 110 core-minutes at trtol 1 (signoff/pending).
 
 Where CI's time goes: see the last section (the whole .ci/run): the whole-converter transients
 (the convert records and the power bench's runs) take nearly all of it.
+
+## Where a segment's time goes, and the master clock's share (trtol 1)
+
+Runs: copies of segment 0 of `signoff sim signoff/ossrac.toml convert_full --corner tt` (commit
+63fe2ff, schematic, trtol 1 as committed), cut to 1.5 us, one ngspice thread each, with 4 to 7
+other ngspice runs on the 8 cores; `rusage everything` after the transient; outside the
+repository. Only the bench's master clock differs between them.
+
+| master clock into the logic | time points (accepted + rejected) | Newton iterations | ngspice CPU s | notes |
+|---|---|---|---|---|
+| as committed: a 0/vddd pulse, 200 ps edges, 50 % duty, through the adc_bridge | 20,676 (16,749 + 3,814) | 63,932 | 621 | matrix load (the devices' evaluation) 561 s of 619 s of analysis: 8.8 ms an iteration |
+| a pulse 100 ps high (all four corners within 500 ps of the rising edge) | 19,386 | 60,108 | 658 | 6 % fewer points |
+| a sawtooth: the fast edge falls, through a digital inverter, the slow edge rises over 6.05 ns (two breakpoints a period, both at the active edge) | 18,990 | 57,702 | 652 | 8 % fewer points; the CPU seconds are within the load's spread |
+| a digital source (XSPICE d_source, edges at the times the adc_bridge had seen them), no analog clock | 11,341 | 40,877 | 430 | 31 % less CPU; the co-simulation shim prints "Error: time reversal ... in Icarus Shim VPI" (124 times) |
+
+Of the committed deck's time points, about a quarter fall in the 375 ps after the clock's falling
+edge (in the tick's phase: 3,200 of 13,400 after 0.3 us), where nothing of the converter switches
+(the logic takes rising edges only): each of the pulse's corners is a breakpoint, after which
+ngspice cuts the step to a tenth and lowers the integration order. The digital source removes all
+four corners a period, and with them 45 % of the time points.
+
+Its cost: with no analog edge before it, ngspice reaches a clock event with a long step; when that
+step is rejected it goes back before the event, which the Icarus simulation has already taken,
+and the shim reports it (526 times in a whole 6.0 us segment). Segment 0 run to its end with the
+digital clock (1,920 CPU s, 48,446 time points) gave codes of which 7 of 32 differ by 1 LSB from
+segment 0 of the CI run of e6e7c6f (same circuit and stimulus, analog clock), and with them in
+place of that segment's codes the 128-sample record gives 49.128 dB against 49.109 dB (SFDR 59.57
+against 58.30 dB). It is not taken in: a whole record at every corner with it was not run, and the
+shim's error, which the converter's runs read as a stop, would have to be shown harmless first.
 
 ## The whole .ci/run on a clean clone
 
