@@ -36,11 +36,24 @@ the repository on snapshots of the cells' netlist.
 | with xmgk in bootsw/bootsw2 (R16 fix), the R13 OTA and the reference decaps | trtol 1 | Sparse | finished | 584.9 | 390 | 16,269 |
 | the same | `set xtrtol=7` (trtol 7) | Sparse | finished | 379.2 | 253 | 9,487 |
 | the same (benches/adc_run.py's setting) | `set xtrtol=7` | KLU | finished | 337.7 | 225 | 9,479 |
+| the tree of 63fe2ff, schematic pair_core (`--schematic` netlists), adc_run.py's setting | trtol 1 | KLU | finished | 702.6 | 468 | 16,748 |
+| the same deck with the extracted pair_core in all three pairs (signoff/ossrac.toml with the drawn pair's `[[cell]]` entry in a working copy, Magic, capacitance only) | trtol 1 | KLU | finished | 974.5 | 650 | 16,641 |
 
 So trtol 7 takes 1.54 times less CPU than trtol 1 on this segment, and KLU 1.12 times less again:
 1.73 times in all. The R16 fix itself changed little at trtol 1 (390 against 403 core-s a us).
 Whether a whole record gives the same SNDR at trtol 1 and trtol 7 (within 0.2 dB) was not run:
 it needs a second record of about 110 core-minutes at trtol 1 (signoff/pending).
+
+The last two rows (seg0 folders that `signoff sim signoff/ossrac.toml convert_full --corner tt`
+wrote, with and without `--schematic`, stopped once written; tstop 1.5 us; the two runs side by
+side with 3 to 4 other ngspice runs on the machine): the extracted pair costs 1.39 times the
+schematic's CPU for the same number of time points, so the time goes into the larger matrix
+(2,704 wiring capacitors a pair), not into more steps. Scaled by that factor, the
+whole-converter runs of a CI run (convert_full about 192 CPU minutes, convert_half about 96,
+power about 57 a corner) would take about 180 CPU minutes more, and convert_full, which ended
+after 74 minutes against its 100-minute time-out in the CI run of e6e7c6f, would reach it (an
+estimate from one segment's 1.5 us, not a run). So signoff/ossrac.toml keeps the schematic pair
+for now (signoff/pending, layout_in_ossrac).
 
 Where CI's time goes: see the last section (the whole .ci/run): the whole-converter transients
 (the convert records and the power bench's runs) take nearly all of it.
