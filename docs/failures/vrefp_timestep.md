@@ -316,3 +316,101 @@ benches/thresholds.sp is the one deck moved to trtol 7: at trtol 1 it stopped at
 `signoff sim ... thresholds --corner fast_hot`), while at trtol 7 it finished at all three corners
 (`signoff sim ... thresholds --corner C --samples 0`: sub 6.542 / 2.523 mV, flash 4.570 /
 4.547 mV at fast_hot / slow_cold; at tt see the section above, 2.538 and 2.564 mV both ways).
+
+## The whole converter at trtol 7: the first wild nodes, and tail capacitors tried (fourth attempt)
+
+Runs of the convert_full segment 0 deck (the stimulus of `signoff sim signoff/ossrac.toml
+convert_full`, commit 63fe2ff, schematic; copies outside the repository with `.option trtol=7`
+and `set xtrtol=7`, the log printing "Override trtol to 7"; one thread each, at most two side by
+side). CPU is ngspice's user time from /usr/bin/time; the runs carried the iterate monitor of
+the section above (extended to write every iterate in a window and the node numbers of every
+PSP and r3_cmc instance); it reads the iterates only.
+
+Seen: at tt the segment stops at 4.70387 us ('timestep too small', 2.5e-21 s; the monitored run
+to 4.71 us stopped at the same time). The stop of the record on commit 1beafc2 (5.20387 us) is
+the same point of a conversion five conversions later (the logic and the circuit changed since):
+0.75 ns after the clock edge that starts tick 15, where st_e rises and each even sub-ADC's
+strobe reaches its comparators through the kickback delay (sd rises about 0.66 ns after the pin
+at tt). No kit resistor warning was printed before this stop.
+
+The failing step at tt (iterates from the monitor):
+- the accepted point 4.7038712 us had sdb (the delay's slow inverter output) mid-ramp at 0.59 V,
+  sdc 0.36 V, sde 1.21 V, sd at 0; the comparators' tails at rest at 0.72 and 0.655 V
+  (xp1.xsube.xh; its inputs at 0.708 V), dm/dp 0.97 V, om/op 1.2 V;
+- the next attempted step was 170 ps (to 4.7040417 us). Iterates 1 to 4 kept every PSP terminal
+  within -0.5 to 2.3 V; iterate 5 put all twelve tails (taila, tailb of xh and xl in the even
+  sub-ADC of each of the three pairs; the three strobe together) at -1.27 to -1.29 V, and nothing
+  else out of range: the first wild nodes. From iterate 6 the comparators' inner nodes and
+  outputs followed (volts, then NaN). The step failed, and the retries from that iterate
+  (22 ps, 2.9 ps, ... down to 2.5e-21 s) started from NaN.
+So the tt stop is the mechanism already described (a tail resting near its input gates, taken
+to ground by xmt within one large step, with only about 5 fF of junction and input capacitance
+on it), now at the even sub-ADCs' strobe rise, with the restoring inverters in place.
+
+At slow_cold (same deck, header of signoff's slow_cold corner) the segment stops at 0.76055 us
+(247 CPU s): 1.18 ns after the edge that starts tick 8, where st_e falls and the even
+comparators go back to reset. The first wild node there is sd itself (the last restoring
+inverter's output, xmd7/xmd8, in the even sub-ADCs of pairs 2 and 3): -1.65 V at iterate 5 of a
+step of about 430 ps, then the comparators' latch nodes (-7 V at iterate 11), then NaN.
+
+Tried: one MIM from each StrongARM tail to vssa (cap_cmim 3.5 x 3.5 um, about 19 fF, linear: a
+defined charge for a node held only by nonlinear capacitances), and the same on the flash's
+kick-dummy tail (so the dummy's kick follows the comparators'). Screened first on a small deck
+(one subadc15 strobed every 100 ns for 3 us with sine inputs; counts of time points at which an
+iterate put a tail below -0.5 V):
+
+| screen | circuit as committed | 20 fF a tail (ideal C) | other variants |
+|---|---|---|---|
+| tt, trtol 7 | 5 (down to -10.6 V) | 0 | tail devices 0.5 um wide: 1; last strobe inverter 1u/0.5u: 61 |
+| tt, trtol 30 (stress) | stopped at 1.82 us | 30 (down to -9.1 V) | 40 fF: 32; 0.5 um tails with 20 fF: 25; 1 kOhm under each tail device: 74 |
+| slow_cold, trtol 7, with the 19 fF MIMs | - | 44 (down to -24.7 V) | plus last inverter 1u/0.5u: 29; plus 19 fF MIM on sd: 31; 74 fF on sd: 27 |
+
+Whole-converter segment 0 at trtol 7 with the tail MIMs:
+
+| corner | result | CPU s |
+|---|---|---|
+| tt | finished (6.0 us, 39,591 time points); 858 time points still had a wild iterate (-14 to +21 V, mostly sde/sd of the sub-ADCs and latch nodes), none a NaN | 1,711 |
+| slow_cold | stopped at 4.96056 us (0.76055 us without the MIMs): 1.18 ns after the edge that starts tick 8, first wild node sd of the three even sub-ADCs (-1.52 V at iterate 4 of a 438 ps step), then the latches; KLU reported a singular matrix at xadc.xp1.xsube.xl.dm and .xh.dm | 1,459 |
+| fast_hot | finished (6.0 us, 40,199 time points); 2,642 time points with a wild iterate (-10.5 to +25.9 V), none a NaN; codes 8 to 247, each within 1 LSB of the tt run's | 1,921 |
+
+Codes at tt: the 32 codes of segment 0 at trtol 7 with the MIMs against segment 0 of the CI
+record of e6e7c6f (trtol 1, same cells without the MIMs; its folder kept outside the
+repository): 29 equal, 3 differ by 1 LSB (samples 1, 3 and 23: 17/16, 35/34, 233/234). Whether
+those come from trtol or from the MIMs was not separated (the trtol 1 run of the MIM circuit was
+not made).
+
+Cost and side effects (signoff sim decide, repository deck): at tt t_decide 1.2438 ns (1.211
+before), e_subadc_fj 559.42 (517.1), code_dac_mismatch 0, d_errors 0. At slow_cold the decide
+deck's operating point failed with the MIMs (gmin and source stepping and the transient op all
+failed, NaN at vrefp in refnet), where the same deck without them gives t_decide 1.49914 ns: a
+DC Newton that a change of matrix throws off, the same fragility in another form. The thresholds
+and settle benches were not run with the MIMs.
+
+So the tail MIMs cured the stop at tt but not the mechanism: at slow_cold the first wild node is
+the strobe line sd at the comparators' reset edge, ahead of any tail, and the MIMs broke decide's
+operating point at slow_cold. They were taken out again (ip/ is as before), the converter's
+decks stay at trtol 1, and R16 stays open (signoff/pending, two_settings).
+
+What the iterates show in common: every first wild node of these stops is a fast node of the
+even sub-ADCs' strobe path (the tails at sd's rise, sd at its fall) switching inside a step of
+170 to 440 ps that ngspice took 0.75 to 1.2 ns after a logic edge: the kickback delay's slow
+ramp (sdb) lets the steps grow, and the restoring inverters then switch sd within one of them;
+each inverter's linearisation in that step has a gain far above one, so the iterate of its
+output lands volts beyond the rails (at tt with the MIMs: sde at -1.66 V and sd at +2.9 V within
+the first iterates of a strobe, from which Newton came back; at slow_cold sd at -1.5 V, from which
+it did not). A strobe edge that comes straight from a logic edge falls where ngspice's steps
+restart small.
+
+A diagnostic, not a design: the same segment with each sub-ADC's two comparators strobed by the
+strobe pin itself (the drv output; the kickback delay and its restoring inverters left unloaded,
+no tail MIMs), so the comparators lose their kickback delay (its reason: subadc15.sp):
+- slow_cold, trtol 7: finished (6.0 us, 38,444 time points, 1,822 CPU s), where the committed
+  circuit stops at 0.76 us; 818 time points still had a wild iterate (-13.5 to +35 V, most in the
+  vcm DAC bootstraps xdo_z/xde_z), none a NaN;
+- tt, trtol 7: finished (6.0 us, 38,392 time points, 1,711 CPU s), where the committed circuit
+  stops at 4.70387 us; 811 time points with a wild iterate (-35.8 to +46.0 V), none a NaN.
+Its codes are not figures of the converter (no kickback delay). The direction it points to, not
+built or run: the comparators' strobe from a logic edge that already comes after the top plates
+open (st_o and st_e a tick later, rtl/ossrac_ctrl.sv, with the decision still inside the
+following tick, 1.5 ns needed at slow_cold of 6.25 ns), with no analog delay in subadc15; then
+decide, thresholds, settle, power and the records at the three corners at trtol 7.
