@@ -31,14 +31,13 @@ benches/thresholds.sp, which runs at ngspice's default trtol 7: at trtol 1 it st
 are an open problem, not a cure (signoff/pending, two_settings; R16).
 
 The table is what `signoff run signoff/ossrac.toml` printed for each row in the clean-clone CI
-run of commit e6e7c6f (docs/runtime.md): the worst value over the corners the row holds (tt,
+run of commit 8191f67 (docs/runtime.md): the worst value over the corners the row holds (tt,
 slow_cold, fast_hot, 1.14 to 1.26 V, -20 to 85 C), where it fell, and the range. That run ended
 SIGNOFF OPEN (every failing row is on signoff/pending), and `signoff run signoff/pair_core.toml`
 SIGNOFF PASS. Every figure in it is from the schematic; the drawn pair is judged extracted only
-by signoff/pair_core.toml (below). The whole-converter records (convert_*) ran at tt only.
-After that run benches/ron.sp was corrected (its current starts after the switch closes,
-docs/failures/bootstrap_boost_bcs.md): switch_spread 26.82 / 41.83 / 18.38 ohm at tt /
-slow_cold / fast_hot in `signoff sim` runs on the schematic, not in a CI run.
+by signoff/pair_core.toml (below; signoff/pending, layout_in_ossrac, says why). The
+whole-converter records (convert_*) ran at tt only; convert_half at slow_cold, run outside CI on
+the same circuit, gave 47.170 dB (docs/runtime.md).
 
 | row | verdict | as printed |
 |---|---|---|
@@ -49,21 +48,21 @@ slow_cold / fast_hot in `signoff sim` runs on the schematic, not in a CI run.
 | dnl_half | fail (pending) | there is no [[bench]] named model yet |
 | missing_full | fail (pending) | there is no [[bench]] named model yet |
 | missing_half | fail (pending) | there is no [[bench]] named model yet |
-| agreement | fail (pending) | 3 of 3 runs gave no value: at tt, no line 'agree_db = number' was printed (only: sndr_db, sfdr_db, codes_min, codes_max); see build/signoff/ossrac/spec/convert_full/tt/co ... |
-| settle_full | pass | 0.0215 mV (at most 1) at tt; 3 values from 0.0117 to 0.0215 |
-| settle_half | pass | 0.856 mV (at most 1) at slow_cold; 3 values from 0.07975 to 0.856 |
+| agreement | fail (pending) | 3 of 3 runs gave no value: at tt, no line 'agree_db = number' was printed (only: sndr_db, sfdr_db, codes_min, codes_max); see build/signoff/ossrac/spec/convert_full/tt/command.log |
+| settle_full | pass | 0.0218 mV (at most 1) at tt; 3 values from 0.0101 to 0.0218 |
+| settle_half | pass | 0.619 mV (at most 1) at slow_cold; 3 values from 0.09728 to 0.619 |
 | ota_pm_full | pass | 90.2601 deg (at least 60) at fast_hot; 3 values from 90.26 to 93.824 |
 | ota_pm_half | pass | 91.3663 deg (at least 60) at fast_hot; 3 values from 91.366 to 96.784 |
 | cmfb_pm_full | pass | 87.9202 deg (at least 50) at slow_cold; 3 values from 87.92 to 89.778 |
 | cmfb_pm_half | pass | 91.4713 deg (at least 50) at fast_hot; 3 values from 91.471 to 108.14 |
 | noise | pass | 0.123504 LSB rms (at most 0.3) at fast_hot; 3 values from 0.095555 to 0.1235 |
-| power_full | pass | 1.0994 mW (at most 3.2) at tt |
-| power_ratio | pass | 0.4796 ratio (at most 0.6) at tt |
+| power_full | pass | 1.1 mW (at most 3.2) at tt |
+| power_ratio | pass | 0.5363 ratio (at most 0.6) at tt |
 | startup | pass | 1.07175 us (at most 5) at slow_cold; 3 values from 0.97641 to 1.0717 |
-| convert_full_tt | pass | 49.109 dB (at least 45) at tt |
-| convert_full | error (pending) | 2 of 3 runs gave no value: at slow_cold, the command of bench convert_full exited with 1: convert_seg: not run at the corner slow_cold: this configuration runs the record ... |
-| convert_half_tt | pass | 47.727 dB (at least 45) at tt |
-| convert_half | error (pending) | 2 of 3 runs gave no value: at slow_cold, the command of bench convert_half exited with 1: convert_seg: not run at the corner slow_cold: this configuration runs the record ... |
+| convert_full_tt | pass | 49.15 dB (at least 45) at tt |
+| convert_full | error (pending) | 2 of 3 runs gave no value: at slow_cold, the command of bench convert_full exited with 1: convert_seg: not run at the corner slow_cold: this configuration runs the record at tt  ... |
+| convert_half_tt | pass | 48.055 dB (at least 45) at tt |
+| convert_half | error (pending) | 2 of 3 runs gave no value: at slow_cold, the command of bench convert_half exited with 1: convert_seg: not run at the corner slow_cold: this configuration runs the record at tt  ... |
 | logic_bench | pass | 0 failures (at most 0) at tt |
 | logic_reset | pass | 0 outputs (at most 0) at tt |
 | slack_setup_slow | fail (pending) | there is no [[bench]] named flow yet |
@@ -74,7 +73,7 @@ slow_cold / fast_hot in `signoff sim` runs on the schematic, not in a CI run.
 | startup_zero | pass | 0.38827 us (at most 5) at slow_cold; 3 values from 0.32608 to 0.38827 |
 | startup_ramp | pass | 0 us (at most 5) at tt; 3 values from 0 to 0 |
 | ota_headroom | pass | 12.5703 mV (at least 0) at slow_cold; 3 values from 12.57 to 45.148 |
-| switch_spread | pass | 62.44 ohm (at most 300) at slow_cold; 3 values from 24.93 to 62.44 |
+| switch_spread | pass | 41.83 ohm (at most 300) at slow_cold; 3 values from 18.38 to 41.83 |
 | decision_time | pass | 1.49914 ns (at most 12.5) at slow_cold; 3 values from 1.1964 to 1.4991 |
 | decision_agree | pass | 0 cases (at most 0) at tt; 3 values from 0 to 0 |
 | flash_bits | pass | 0 bits (at most 0) at tt; 3 values from 0 to 0 |
@@ -89,18 +88,18 @@ slow_cold / fast_hot in `signoff sim` runs on the schematic, not in a CI run.
 
 What is open, and why, is signoff/pending (CI prints it). Run times are in docs/runtime.md.
 
-The drawn pair (docs/pair_core_layout.png, `make layout`, 374 x 144 um) passed DRC, LVS and
-settle_full on the extracted pair in the same CI run (signoff/pair_core.toml, SIGNOFF PASS:
-0.2734 mV at slow_cold, from 0.084 to 0.2734 mV over the three corners; limit 1 mV); CI runs it
-beside signoff/ossrac.toml. Since that run OTA_o's half-rate input hold (four NMOS holding its
-inputs at vcmi in the gap tick before phase 3, docs/failures/settle_states.md, cause 4) is in
-pair_core and drawn (still 374 x 144 um): in `signoff run signoff/pair_core.toml` with it, SIGNOFF
-PASS (settle_full extracted 0.2739 mV at slow_cold, from 0.0947 to 0.2739 mV), and on the
-schematic settle_half 0.619 / 0.0973 / 0.177 mV at slow_cold / tt / fast_hot in `signoff sim`
-runs (the table's run: 0.856 / 0.1582 / 0.0798 mV); not in a CI run.
+The drawn pair (docs/pair_core_layout.png, `make layout`, 374 x 144 um), with OTA_o's half-rate
+input hold (four NMOS holding its inputs at vcmi in the gap tick before phase 3,
+docs/failures/settle_states.md, cause 4), passed DRC, LVS and settle_full on the extracted pair in
+the same CI run (signoff/pair_core.toml, SIGNOFF PASS: 0.2739 mV at slow_cold, from 0.0947 to
+0.2739 mV over the three corners; limit 1 mV); CI runs it beside signoff/ossrac.toml.
+Since the run before (commit e6e7c6f) the hold took settle_half from 0.856 to 0.619 mV at
+slow_cold (fast_hot 0.0798 to 0.177 mV, still met), and power_ratio rose from 0.4796 to 0.5363
+at tt (half-rate power 0.527 to 0.590 mW, full rate 1.0994 to 1.1000 mW), a change whose cause
+was not traced.
 
-The full-rate spectrum below is from the convert_full record of the CI run of e6e7c6f (SNDR
-49.109 dB, SFDR 58.302 dB at tt, schematic, four segments at trtol 1), written by
+The full-rate spectrum below is from the convert_full record of the CI run of 8191f67 (SNDR
+49.150 dB, SFDR 58.588 dB at tt, schematic, four segments at trtol 1), written by
 scripts/spectrum_plot.py from that run's codes (`make convert` makes it again):
 
 ![full-rate spectrum at tt, transistors](docs/spectrum_full.png)
