@@ -96,7 +96,9 @@ the same CI run (signoff/pair_core.toml, SIGNOFF PASS: 0.2739 mV at slow_cold, f
 Since the run before (commit e6e7c6f) the hold took settle_half from 0.856 to 0.619 mV at
 slow_cold (fast_hot 0.0798 to 0.177 mV, still met), and power_ratio rose from 0.4796 to 0.5363
 at tt (half-rate power 0.527 to 0.590 mW, full rate 1.0994 to 1.1000 mW), a change whose cause
-was not traced.
+was not traced: over the last three half-rate conversions of the two CI runs' tt power run the
+extra vdda power is spread over every tick (+0.01 to +0.19 mW a tick), not in the hold's gap tick
+alone (signoff/pending, hold_power).
 
 The full-rate spectrum below is from the convert_full record of the CI run of 8191f67 (SNDR
 49.150 dB, SFDR 58.588 dB at tt, schematic, four segments at trtol 1), written by
