@@ -25,9 +25,9 @@ Figures from `signoff sim` runs of this version (schematic unless named); runs n
 
 | # | what answers it | run | result |
 |---|---|---|---|
-| R12 | OTA power-down cuts the loads through the cascodes and keeps cmc at vbcm; OTA_e's vbcm held at OTA_o's (xvbh); pdb_e changes with br; CMFB preset for about PON_CONV x 100 ns after reset (rtl/ossrac_ctrl.sv, logic bench rule 25); valid held while the stage CMs settle: PON_HOLD 9 after a full-rate preset, HALF_CONV 6 after a change to half rate (logic bench rule 26, known answers) | power at tt (benches/power.py: two runs side by side, power-on at full rate then half, and at half rate then a wake; input at least 40 mV from every comparator's threshold; stage CMs per conversion) | `signoff sim signoff/ossrac.toml power --corner tt` on this version (schematic, trtol 1): 0 wrong codes after both power-ons and both changes, p_full 1.0994 mW, p_half 0.5273 mW, ratio 0.4796 (59.7 min wall on a loaded machine, 3,302 CPU s). Against the 2 mV CM criterion the holds are short (PON_HOLD about 12, WAKE_CONV about 15, from the earlier run of docs/failures/valid_cm_settling.md), though no code moved on this input: valid_holds in signoff/pending. In the clean-clone CI run of e6e7c6f: 0 wrong codes after power-on and after both changes at tt, slow_cold and fast_hot (pon_codes and mode_change_codes met); p_full 1.0994 / 0.6934 / 1.7441 mW, ratio 0.4796 / 0.4542 / 0.4888 at tt / slow_cold / fast_hot (the rows hold tt) |
+| R12 | OTA power-down cuts the loads through the cascodes and keeps cmc at vbcm; OTA_e's vbcm held at OTA_o's (xvbh); pdb_e changes with br; CMFB preset for about PON_CONV x 100 ns after reset (rtl/ossrac_ctrl.sv, logic bench rule 25); valid held while the stage CMs settle: PON_HOLD 9 after a full-rate preset, HALF_CONV 6 after a change to half rate (logic bench rule 26, known answers) | power at tt (benches/power.py: two runs side by side, power-on at full rate then half, and at half rate then a wake; input at least 40 mV from every comparator's threshold; stage CMs per conversion) | `signoff sim signoff/ossrac.toml power --corner tt` on this version (schematic, trtol 1): 0 wrong codes after both power-ons and both changes, p_full 1.0994 mW, p_half 0.5273 mW, ratio 0.4796 (59.7 min wall on a loaded machine, 3,302 CPU s). Against the 2 mV CM criterion the holds are short (PON_HOLD about 12, WAKE_CONV about 15, from the earlier run of docs/failures/valid_cm_settling.md), though no code moved on this input: valid_holds in signoff/pending. In the clean-clone CI run of e6e7c6f: 0 wrong codes after power-on and after both changes at tt, slow_cold and fast_hot (pon_codes and mode_change_codes met); p_full 1.0994 / 0.6934 / 1.7441 mW, ratio 0.4796 / 0.4542 / 0.4888 at tt / slow_cold / fast_hot (the rows hold tt); in the CI run of 8191f67, with the input hold: codes 0 off at all three corners, p_full 1.1000 / 0.6942 / 1.7440 mW, ratio 0.5363 / 0.5235 / 0.5319 (the half-rate power rose with the hold, signoff/pending, hold_power) |
 | R13 | vbcm replica at the main branch's drains with an error amp to vcm; CM feedforward replica on the summing nodes | pair runs outside the repository; power run at tt | steady stage CMs -8 to +3 mV at tt; the chain run at every corner has not finished (pending chain_cm) |
-| R14 | settle: equal warm-ups, CMs printed, edge inputs 40 mV off the thresholds, no figure on a failed measure | settle at three corners, trtol 1 (`signoff sim ... settle --corner C`, benches/settle_run.py: both runs warm up at the real tick, then the counted conversions at the real tick and 4 times (full rate) or 8 times (half rate) longer) | err_full 0.0258 / 0.0064 / 0.0194 mV at tt / slow_cold / fast_hot (met); err_half 0.204 / 2.519 / 0.145 mV (missed at slow_cold: phase-3 settling from a large start kick, not a bench effect); every decision agreed in both runs; about 7.5 CPU minutes a corner. With the half-rate phase change (pairs 2 and 3 sample from the gap tick of the pair before, rtl/ossrac_ctrl.sv): err_half 0.158 / 0.856 / 0.080 mV, err_full 0.0215 / 0.0117 / 0.0171 mV, met; at the four crossing corners settle_half 0.116 to 0.330 mV (docs/failures/settle_states.md, cause 4; docs/crossings.md) |
+| R14 | settle: equal warm-ups, CMs printed, edge inputs 40 mV off the thresholds, no figure on a failed measure | settle at three corners, trtol 1 (`signoff sim ... settle --corner C`, benches/settle_run.py: both runs warm up at the real tick, then the counted conversions at the real tick and 4 times (full rate) or 8 times (half rate) longer) | err_full 0.0258 / 0.0064 / 0.0194 mV at tt / slow_cold / fast_hot (met); err_half 0.204 / 2.519 / 0.145 mV (missed at slow_cold: phase-3 settling from a large start kick, not a bench effect); every decision agreed in both runs; about 7.5 CPU minutes a corner. With the half-rate phase change (pairs 2 and 3 sample from the gap tick of the pair before, rtl/ossrac_ctrl.sv): err_half 0.158 / 0.856 / 0.080 mV, err_full 0.0215 / 0.0117 / 0.0171 mV, met; at the four crossing corners settle_half 0.116 to 0.330 mV (docs/failures/settle_states.md, cause 4; docs/crossings.md). With OTA_o's input hold (d59e47d), in the clean-clone CI run of 8191f67: err_half 0.0973 / 0.619 / 0.177 mV, err_full 0.0218 / 0.0101 / 0.0196 mV (schematic). On the extracted pair (a working copy of signoff/ossrac.toml with the drawn pair, before the hold) settle_half missed at slow_cold, 3.224 mV (docs/failures/pair_extracted_settle_half.md; signoff/pending, layout_in_ossrac) |
 | R15 | stab with the switches as drawn, the CMFB loop in each phase | stab at three corners | all margins met (OTA >= 90.3 deg, CMFB >= 87.9 deg); stab_bootstrapped closed |
 | R16 | xmgk in bootsw/bootsw2 (gp defined at turn-off), reference decaps back; trtol 1 in every transient deck, the one stated simulator aid: at trtol 7 a sub-ADC StrongARM's regeneration, taken in one 166 ps step, threw the first Newton iterate 1.2 V below ground (PSP through OSDI has no voltage limiting); cshunt was tried and dropped (it moved the stops) | docs/failures/vrefp_timestep.md | settle finished at tt, slow_cold and fast_hot with trtol 1 (runs outside CI); trtol 0.1 moved its figures by 0.03 mV at most (slow_cold); a convert_half segment that stopped at 0.207 us with trtol 7 ran to 1.2 us with trtol 1; in the CI run of 568b4f2 with trtol 1, thresholds at fast_hot stopped at 1.21 us. subadc15's delayed strobe now goes through restoring inverters (a clock edge whatever the delay's ramp): thresholds finishes at all three corners at trtol 7 and now runs there (at trtol 1 it still stops at fast_hot, a flash strobe); the convert_full record at trtol 7 still stops (segment 0 at 5.20387 us, and a continuous run at the same time), so the co-simulated decks stay at trtol 1 (docs/failures/vrefp_timestep.md, third section from the end). Fourth attempt (iterates logged, segment 0 at trtol 7 outside the repository): the stop is the even sub-ADCs' delayed strobe switching inside a 170 to 440 ps step (at tt all twelve tails at -1.28 V at its rise, 4.70387 us; at slow_cold the strobe line sd at -1.65 V at its fall, 0.76 us); a 19 fF MIM on each tail made tt and fast_hot finish but slow_cold still stopped (4.96 us) and decide's operating point failed at slow_cold, so it was taken out; strobing the comparators from the drv output itself (no kickback delay, a diagnostic) finished at tt and slow_cold. Next: the kickback delay from a logic edge (the strobe a tick later), then every deck at trtol 7: open |
 | R17 | KLU, warm-up from the preset and the CM holds, four segments, convert records at tt only in CI; `set xtrtol=7` given up (its records stopped, R16), so the records run at trtol 1 | docs/runtime.md | convert_full at tt, trtol 1, four segments: SNDR 49.075 dB, 192 CPU minutes and 68.6 min wall on a loaded machine; at trtol 7 a segment stopped (R16), so trtol 1 stays and the trtol comparison could not be made. CPU minutes and wall time of the clean-clone .ci/run in docs/runtime.md; one continuous 128-sample record at trtol 1 (15.6 us, 105 CPU minutes) gave 49.075 dB against 49.109 dB for the four-segment record of the CI run of e6e7c6f: 1 code of 128 differs by 1 LSB, within the 0.2 dB asked (docs/runtime.md) |
