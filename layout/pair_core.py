@@ -997,10 +997,9 @@ def build(ly):
                    "vrefp": "vrefp", "vrefn": "vrefn", "vssa": "vssa"})
     topsw = {}
     # OTA_o's input hold (xhnx, xhnr, xhpx, xhpr: half rate, the gap tick) in the odd stage's cell
-    hold = tuple(d for d in HOLD if d in NET[P]["devices"])
-    assert hold in ((), HOLD), hold
+    assert all(d in NET[P]["devices"] for d in HOLD), HOLD
     for s in ("o", "e"):
-        h = hold if s == "o" else ()
+        h = HOLD if s == "o" else ()
         c = row_block(topsw_cell(ly, f"topsw_{s}", f"xsa{s}p", f"xsa{s}n", f"xx{s}p", f"xx{s}n", h))
         xp, xn, sap = nodes_of(f"xx{s}p"), nodes_of(f"xx{s}n"), nodes_of(f"xsa{s}p")
         topsw[s] = (f"topsw_{s}", c, {"tp": xp[0], "x": xp[1], "sgn": xp[2], "tn": xn[0],

@@ -199,9 +199,12 @@ at tt / slow_cold / fast_hot (the CI run of e6e7c6f: 0.2734 mV at slow_cold, fro
 wall. Extracted (Magic, capacitance only) against the same extraction of the last commit's
 layout: sgop 45.46 to 46.34 fF, sgon 46.55 to 47.32 fF (sgon-sgop 1.37 to 1.41 fF), tpo and tno
 +0.5 fF, rst_o 28.4 to 41.7 fF, x_ob 0.3 to 8.5 fF.
-Not run with the hold: the extracted pair at half rate (signoff/pair_core.toml judges
-settle_full only), stab and noise (their switch copies have no hold; it is open in both of their
-modes but the gap tick), convert_half, power, other corners than these.
+In the clean-clone CI run of 8191f67 (schematic) with the hold: settle_half 0.0973 / 0.619 /
+0.177 mV at tt / slow_cold / fast_hot as above, convert_half 48.055 dB at tt, power-on and
+mode-change codes 0 off at all three corners, and the half-rate power up from 0.527 to 0.590 mW
+at tt (signoff/pending, hold_power). Not run with the hold: the extracted pair at half rate
+(signoff/pair_core.toml judges settle_full only), stab and noise (their switch copies have no
+hold; it is open in both of their modes but the gap tick).
 
 br's width, with both parts (slow_cold, half-rate deck only, copies outside the repository):
 wn 8 um / wp 16 um gave 0.284 mV (0.11 0.28 0.19 0.09 0.15 0.10), wn 16 / wp 32 um 2.390 mV
