@@ -10,6 +10,9 @@
 // docs/failures/cosim_port_width.md). d_cosim takes the ports in this order and each port's
 // nodes most significant bit first, so an instance lists
 //   [cmp14 .. cmp0 mode rst_n clk] [out31 .. out0 out63 .. out32 out64].
+// clk, rst_n, mode and cmp enter through adc_bridges with one threshold, in_low = in_high =
+// vddd/2. With two thresholds an edge can reach the logic as two posedges (0 -> x -> 1), and
+// flops fire twice (docs/failures/cosim_clock_double_edge.md).
 // The time unit only sets how ngspice's time is read by Icarus; the logic has no delays.
 `timescale 1ns/1ps
 

@@ -37,7 +37,9 @@ SIGNOFF OPEN (every failing row is on signoff/pending), and `signoff run signoff
 SIGNOFF PASS. Every figure in it is from the schematic; the drawn pair is judged extracted only
 by signoff/pair_core.toml (below; signoff/pending, layout_in_ossrac, says why). The
 whole-converter records (convert_*) ran at tt only; convert_half at slow_cold, run outside CI on
-the same circuit, gave 47.170 dB (docs/runtime.md).
+the same circuit, gave 47.170 dB (docs/runtime.md). With the drawn pair, convert_half fails at
+slow_cold: 42.52 dB, SFDR 49.1 dB (extracted pair_core in all three pairs, a run outside CI;
+signoff/pending, layout_in_ossrac).
 
 | row | verdict | as printed |
 |---|---|---|
@@ -133,7 +135,7 @@ all of its own set-up (`scripts/setup.sh` installs the Debian and Python package
 | signoff/ | the sign-off configuration, the locked limits' copy, and the pending list |
 | docs/ | interfaces, the review table, design-failure notes (docs/failures), run times |
 
-## References
+## References and input
 
 The references vrefp (0.76 V), vrefn (0.44 V) and vcm (0.60 V) come from outside the IP, each
 from a source of about 10 ohm or less from DC to a few MHz (the ladder draws 20 uA, the DAC a
@@ -141,3 +143,5 @@ signal-dependent average up to about 6 uA). The DAC's fast charge steps (up to 0
 reference at each amplify edge) come from the on-chip decaps in refnet (10 pF on vrefp and
 vrefn, 5 pF on vcm); the source only has to restore them within an amplify phase (44 ns at full
 rate). The benches model each reference as an ideal source through 10 ohm.
+The input's common mode must equal vcm (0.6 V), the level of every figure here; the logic's
+inputs in co-simulation need one-threshold bridges (docs/interfaces.md).

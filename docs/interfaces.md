@@ -9,6 +9,12 @@ differs from the plan, the reason is given here.
   corner. No second ground: two grounds that both tap the substrate are one net anyway.
 - vrefp 0.76 V, vrefn 0.44 V, vcm 0.60 V from the bench through 10 Ohm each. VR = 0.32 V,
   full scale +-0.32 V differential, 1 LSB = 2.5 mV.
+- Input (vinp, vinn): differential, from a source through 1 kOhm a side in the converter and pair
+  benches (the records' sine is 0.6 Vpp). Its common mode must equal vcm (0.6 V), the level at
+  which every bench drives it and every figure here was measured: the sampled charge carries it
+  into amplify, onto the OTAs' summing nodes and input pairs. At 0.7 V the first stage's residue
+  is wrong at slow_cold (drawn pair, extracted, full rate; a run outside CI, which also held it
+  within 1.5 mV at 0.5 V); no other level was run.
 - Ladder taps from refnet: t0 0.52, t1 0.56, t2 0.60, t3 0.64, t4 0.68 V.
 - Bias: bias_gen's ib1..ib6 each carry one ~10 uA reference to one OTA (ib1 pair-1 odd, ib2 pair-1
   even, ib3 pair-2 odd, ...); the even ones (ib2, ib4, ib6) are cut when pdb_e is low.
@@ -53,10 +59,17 @@ differs from the plan, the reason is given here.
 ## Stage MDAC (each stage, differential)
 Vout = 2 Vin - D VR, D in {-1, 0, +1}; Cs = Cf = 4 units of cap_cmim 7.0 x 7.0 um per side.
 Sampling: bottom plates of Cs and Cf to the stage input (s), top plates to vcmi (sa, falls one tick
-before s). Amplify (a): Cf bottom to the OTA output, Cs bottom to vrefp (D = +1 on the p side),
+before s). The settling figures (benches/settle_full.sp, settle_half.sp, pair_settle.sp) compare
+the residue at the instant the next stage samples it, the fall of that stage's sa line, one tick
+before the amplify line falls (sa_e at tick 15, a_o at 16 at full rate; pair 1 at half rate 10 and
+11). In that last tick no stage samples the output, and the next sub-ADC's strobe and top-plate
+switch move it. Amplify (a): Cf bottom to the OTA output, Cs bottom to vrefp (D = +1 on the p side),
 vcm (D = 0) or vrefn (D = -1); the n side takes the opposite reference.
 
 ## Phase lines (logic -> dac_bridge -> drv -> switch gates)
+The clock, reset, mode and decision inputs enter the logic through adc_bridges with one threshold,
+in_low = in_high = vddd/2 (benches/adc_harness.inc). With two thresholds an edge can reach the
+logic as two posedges (0 -> x -> 1), and flops fire twice (docs/failures/cosim_clock_double_edge.md).
 Per pair k = 1, 2, 3 (in the logic's output vector in this order, 18 lines a pair):
 | line | meaning |
 |---|---|
