@@ -99,6 +99,7 @@ included). Other work shared the machine during every run (up to 6 further ngspi
 | 568b4f2 | trtol 1 in every transient deck | 438.5 (26,238.4 s user + 69.1 s system) | 86.6 min | SIGNOFF FAIL: settle hit signoff's 30-minute time-out at every corner and power its 60-minute one; thresholds at fast_hot stopped (R16); the power and threshold rows had no pending row (the list was corrected after this run, not run again) |
 | e6e7c6f | trtol 1 in every transient deck but thresholds (trtol 7); the two configurations' runs side by side; time-outs of convert and power 100 min | 519.1 (31,080.8 s user + 66.8 s system) | 74.2 min | SIGNOFF OPEN (ossrac: every failing row on signoff/pending), SIGNOFF PASS (pair_core); .ci/run exit 0 |
 | 8191f67 | as e6e7c6f; the half-rate input hold in pair_core | 602.9 (36,088.6 s user + 83.5 s system) | 82.2 min | SIGNOFF OPEN (ossrac: every failing row on signoff/pending), SIGNOFF PASS (pair_core); .ci/run exit 0 |
+| 8de40a8 | as 8191f67 (documents changed since; the same circuit, benches and logic) | 727.1 (43,518.9 s user + 104.8 s system) | 97.7 min | SIGNOFF OPEN (ossrac: every failing row on signoff/pending; all 44 rows' figures as in the run of 8191f67), SIGNOFF PASS (pair_core); .ci/run exit 0 |
 
 In the run of 8191f67 nothing else ran on the machine but, for its first 10 minutes, one
 convert_full record at slow_cold outside CI (four ngspice runs, stopped then to leave the cores to
@@ -109,6 +110,13 @@ after 65 minutes, power after 74 to 76 (ngspice 3,619 to 3,713 CPU s a corner), 
 81 minutes (ngspice 2,660 to 2,690 CPU s a segment) against its 100-minute time-out, the run's
 longest pole and nearer its time-out than in the run of e6e7c6f (74 minutes). 603 CPU minutes
 against the plan's 240, with the records at tt alone (signoff/pending, ci_room).
+
+In the run of 8de40a8 nothing else ran on the machine. The same decks took about 25 % more CPU
+than in the run of 8191f67 (convert_full's ngspice 3,332 to 3,378 CPU s a segment, power 4,478
+to 4,568 CPU s a corner, convert_half 1,939 to 1,976 a segment); the cause was not traced (steal
+time under 0.1 %). convert_full ended 97.2 minutes after its start against its 100-minute
+time-out, power after 86.6 to 89.5, convert_half after 72.5; the spec check took 5,830 s and
+signoff/pair_core.toml 26.9 minutes. A run this near its time-out is not room (ci_room).
 
 CI's own limit is 120 minutes a run. In the run of e6e7c6f other work shared the machine: `make
 crossings` (one or two ngspice runs) for its first 32 minutes, one power run for its first 27
