@@ -89,9 +89,10 @@ shim's error, which the converter's runs read as a stop, would have to be shown 
 
 ## The whole .ci/run on a clean clone
 
-Each run: `HOME=$(mktemp -d) bash .ci/run` in a fresh clone, under /usr/bin/time -v, on this
+Each run: .ci/run with HOME an empty new folder, in a fresh clone, under /usr/bin/time -v, on this
 project's 8-core machine; CPU minutes are user + system time of the whole run (every ngspice
-included). Other work shared the machine during every run (up to 6 further ngspice runs in the first two; the third: below).
+included). Other work shared the machine during the first four runs (up to 6 further ngspice runs
+in the first two; the third and fourth: below), none during the run of 8de40a8.
 
 | commit | simulator setting | CPU minutes | wall time | verdict |
 |---|---|---|---|---|
